@@ -10,10 +10,11 @@ SIM      := $(SIGNOFF) sim $(CONFIG)
 RTL      := rtl/escdrv_ctrl.sv rtl/escdrv_ctrl_cosim.sv
 VVP      := build/rtl/escdrv_ctrl.vvp
 GDS      := build/layout/escdrv_dac_array.gds
+REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
-.PHONY: all rtl layout layout-png crossed test pytest array-check logic-start signoff demo clean $(BENCHES)
+.PHONY: all rtl layout array-netlist layout-png crossed test pytest array-check logic-start signoff demo clean $(BENCHES)
 
 all: rtl layout
 
@@ -29,11 +30,19 @@ $(VVP): $(RTL)
 # ---------------------------------------------------------------------------
 # Drawn DAC unit array
 # ---------------------------------------------------------------------------
-layout: $(GDS)
+layout: $(GDS) $(REDUCED)
 	$(PYTHON) -m pytest -q layout
 
 $(GDS): layout/escdrv_dac_array.py circuits/escdrv_dac_array.sp
 	$(PYTHON) layout/escdrv_dac_array.py $@
+
+# Magic's extraction of the drawn array, then the same netlist with its
+# parallel units merged; both configurations simulate the merged one.
+array-netlist: $(REDUCED)
+
+$(REDUCED): $(GDS) layout/reduce_extraction.py
+	$(SIGNOFF) extract signoff/escdrv_dac_array.toml escdrv_dac_array -D array_netlist= --to build/extracted
+	$(PYTHON) layout/reduce_extraction.py build/extracted/escdrv_dac_array.spice $@
 
 layout-png: $(GDS)
 	$(PYTHON) layout/plot_dac_array.py $(GDS) doc/dac_array_layout.png

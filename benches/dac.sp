@@ -19,8 +19,15 @@ REN vdd en 1k
 * ---------------------------------------------------------------------------
 * Code source
 * ---------------------------------------------------------------------------
-* VCODE is swept; each logic input follows the coding table through 1 kohm.
-VCODE code 0 16
+* The code steps by one every second of a transient, from VFIRST (16) at
+* t = 0 to 127 at t = 111 s, and each logic input follows the coding table through
+* 1 kohm. Under signoff's HSPICE compatibility ngspice solves every point of
+* a dc sweep from scratch (about 24 iterations, with gmin stepping at slow);
+* a transient point starts from the one before it. One second is many
+* orders above every time constant here, and gear integration leaves no
+* capacitor current after a step, so each point is an operating point.
+VFIRST first 0 16
+BCODE code 0 V = v(first) + floor(time + 0.5)
 .func bit(x,k) {floor(x/2**k) - 2*floor(x/2**(k+1))}
 .func seg(x) {floor((x+0.25)/16)}
 .func off(x) {floor(x+0.25) - 16*seg(x)}
@@ -66,10 +73,30 @@ XINB 0 db txb escdrv_gmdrv_input
 
 .control
 set num_threads=1
-dc VCODE 16 127 1
-let ia = i(VMA)
-let ib = i(VMB)
-let n = length(ia)
+* no time-step control by truncation error; a code step may take up to
+* 100 iterations before the step is cut
+option method=gear maxord=2 itl4=100 trtol=1e6
+tran 1 111 0 1
+* the last point of each code
+let points = length(time)
+let ia = vector(112)
+let ib = vector(112)
+let vda = vector(112)
+let seen = vector(112) * 0
+let k = 0
+while k < points
+  let c = floor(time[k] + 0.5)
+  let ia[c] = i(VMA)[k]
+  let ib[c] = i(VMB)[k]
+  let vda[c] = v(da)[k]
+  let seen[c] = 1
+  let k = k + 1
+end
+if mean(seen) < 1
+  echo "error: a code has no time point"
+  quit 1
+end
+let n = 112
 let stepa = 100 * (ia[1,n-1] / ia[0,n-2] - 1)
 let stepb = 100 * (ib[1,n-1] / ib[0,n-2] - 1)
 let lo = vecmin(stepa)
@@ -80,8 +107,8 @@ end
 if vecmax(stepb) > hi
   let hi = vecmax(stepb)
 end
-let vmax = vecmax(v(da))
-let vmin = vecmin(v(da))
+let vmax = vecmax(vda)
+let vmin = vecmin(vda)
 echo "step_min_pct = $&lo"
 echo "step_max_pct = $&hi"
 echo "v_diode_min = $&vmin"
@@ -94,7 +121,8 @@ let first_a = ia[0]
 let first_b = ib[0]
 set unit_a = "$&first_a"
 set unit_b = "$&first_b"
-alter VCODE dc = 0
+* every group off: code 0, an operating point of its own
+alter VFIRST dc = 0
 op
 let leak_a = 100 * 16 * abs(i(VMA)) / (255 * $unit_a)
 let leak_b = 100 * 16 * abs(i(VMB)) / (255 * $unit_b)

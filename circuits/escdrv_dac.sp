@@ -57,10 +57,10 @@ XARRAY VDD VSS IBIAS VGP AREF VGP P0 P1 P2
 * of four units feeds a long low-Vt diode at eight times the unit current
 * density, so the units keep about their saturation voltage plus 0.1 V at
 * every D and corner, and ITA and ITB may rise to 0.85 V at 1.62 V.
-XVU  VU   VGP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four array units
+XVU  VU   VGP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four array units
 XVN1 VU   VU   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
 XVN2 VCAS VU   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
-XVD  VCAS VCAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a unit W/L at four units' current
+XVD  VCAS VCAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit W/L at four units' current
 XCVC VDD  VCAS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds VCAS while group drains swing
 XRCAS VGP VCAS AREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 $ reference cascode, four fingers as in the groups
 

@@ -28,7 +28,8 @@ LAYER = {
 # Pitches (um)
 # ---------------------------------------------------------------------------
 SD = 0.29            # source and drain strip, as ad = 0.29 w in the schematic
-COLUMN = 2.85        # unit pitch along a row
+GAP = 0.85           # diff to diff along a row; the pitch is w + GAP
+TAP_GAP = 1.40       # the same with a substrate tap strip beside every unit
 BAND = 0.95          # diff to diff across a tap strip
 TRACK = 0.34         # met2 track pitch over a row
 SPINE = 0.70         # met3 spine pitch at the array edge
@@ -52,14 +53,21 @@ P2   VGN  P1   P2
 
 PMOS_COLUMNS, PMOS_ROWS = 47, 11
 
-# gate, source and body of each model's units
+# gate, source and body of each model's units, and the devices in series in
+# one unit (one diffusion strip under that many gates)
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 TERMINALS = {NFET: ("VGN", "VSS", "VSS"), PFET: ("VGP", "VDD", "VDD")}
+STACK = {NFET: 2, PFET: 1}
+GATE_GAP = 0.42      # diff between the gates of a stacked unit, contacted only in dummies
 
 
 def read_schematic(path):
-    """{model: {drain net: units}} and {model: (w, l)}, for units as TERMINALS has them."""
-    counts, sizes = defaultdict(Counter), {}
+    """{model: {drain net: units}} and {model: (w, l)} of each device in a unit.
+
+    A unit is a chain of STACK[model] devices from its drain net down to the
+    supply, all on the gate and body that TERMINALS gives.
+    """
+    sizes, devices = {}, []
     for line in path.read_text().splitlines():
         words = line.split("$")[0].split()
         if not words or not words[0].upper().startswith("X"):
@@ -69,9 +77,23 @@ def read_schematic(path):
             raise SystemExit(f"{path}: unread device line: {line}")
         drain, gate, source, body, model = words[1:6]
         size = (float(values["w"]), float(values["l"]))
-        if sizes.setdefault(model, size) != size or TERMINALS.get(model) != (gate, source, body):
+        if sizes.setdefault(model, size) != size or model not in TERMINALS or \
+                TERMINALS[model][0::2] != (gate, body):
             raise SystemExit(f"{path}: this layout can't draw {words[0]}")
-        counts[model][drain] += 1
+        devices.append((words[0], drain, source, model))
+    above = {source: (name, drain) for name, drain, source, model in devices if source != TERMINALS[model][1]}
+    if len(above) != sum(source != TERMINALS[model][1] for _, _, source, model in devices):
+        raise SystemExit(f"{path}: two devices share an inner stack node")
+    counts = defaultdict(Counter)
+    for name, drain, source, model in devices:
+        if source != TERMINALS[model][1]:
+            continue
+        depth, net = 1, drain
+        while net in above:
+            depth, net = depth + 1, above[net][1]
+        if depth != STACK[model]:
+            raise SystemExit(f"{path}: {name} is in a stack of {depth}, not {STACK[model]}")
+        counts[model][net] += 1
     return counts, sizes
 
 
@@ -131,19 +153,29 @@ class Drawing:
         self.cell.shapes(layer).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-def draw_unit(layout, name, w, l, implant, gate_y):
-    """One transistor: diff, poly with a side contact, S and D strips on met1."""
+def unit_height(l, stack):
+    return stack * l + (stack - 1) * GATE_GAP + 2 * SD
+
+
+def draw_unit(layout, name, w, l, stack, implant, gate_y, dummy=False):
+    """One unit: diff, stack gates joined by poly beside the channel with a
+    side contact, S and D strips on met1. A dummy's inner strips are
+    contacted too, so that none of its nodes floats."""
     unit = Drawing(layout, layout.create_cell(name))
-    h = l + 2 * SD
+    h = unit_height(l, stack)
     unit.box("diff", 0, 0, w, h)
-    unit.box("poly", -0.13, SD, w + 0.49, SD + l)
+    for k in range(stack):
+        bottom = SD + k * (l + GATE_GAP)
+        unit.box("poly", -0.13, bottom, w + 0.49, bottom + l)
+    unit.box("poly", w + 0.14, SD, w + 0.49, h - SD)
     unit.box(implant, -0.125, -0.135, w + 0.125, h + 0.135)
 
     # source and drain contacts
     count = int((w - 0.08 + 0.17) / 0.34)
     first = round((w - (2 * count - 1) * 0.17) / 2, 3)
     xs = [first + 0.34 * k for k in range(count)]
-    for bottom in (0.06, h - 0.23):
+    inner = [SD + k * (l + GATE_GAP) - (GATE_GAP + 0.17) / 2 for k in range(1, stack)] if dummy else []
+    for bottom in (0.06, h - 0.23, *inner):
         for x in xs:
             unit.square("licon", x, bottom, 0.17)
         unit.box("li", xs[0] - 0.08, bottom, xs[-1] + 0.25, bottom + 0.17)
@@ -170,18 +202,22 @@ def via1(top, x, y):
 def draw_array(layout, top, spec, table, x0, y0):
     """Rows of units between tap strips: returns each group's gate centres and the right edge."""
     w, l = spec["size"]
-    h = l + 2 * SD
+    h = unit_height(l, spec["stack"])
     pitch = h + BAND
     tracks = spec["tracks"]
     gate_index = tracks.index(spec["gate"])
     base = max(0.55, h / 2 - gate_index * TRACK)
     track_y = [base + TRACK * k for k in range(len(tracks))]
-    unit = draw_unit(layout, spec["name"] + "_unit", w, l, spec["implant"], track_y[gate_index])
+    unit = draw_unit(layout, spec["name"] + "_unit", w, l, spec["stack"], spec["implant"], track_y[gate_index])
+    dummy = draw_unit(layout, spec["name"] + "_dummy", w, l, spec["stack"], spec["implant"], track_y[gate_index],
+                      dummy=True) if spec["stack"] > 1 else unit
 
     # table with a ring of dummies
     table = [[None] * (len(table[0]) + 2)] + [[None, *row, None] for row in table] + [[None] * (len(table[0]) + 2)]
     columns, rows = len(table[0]), len(table)
-    width = columns * COLUMN - (COLUMN - w)
+    gap = TAP_GAP if spec["column_taps"] else GAP
+    column = w + gap
+    width = columns * column - gap
     spines_x = x0 + width + 1.0
     rail_left, rail_right = x0 - 1.5 - RAIL_SPINE, spines_x + SPINE * len(tracks) + 0.5
 
@@ -204,8 +240,9 @@ def draw_array(layout, top, spec, table, x0, y0):
 
         for c in range(columns):
             net = table[r][c]
-            xu, yu = x0 + c * COLUMN, yb + BAND
-            top.cell.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(db.DVector(xu, yu))))
+            xu, yu = x0 + c * column, yb + BAND
+            cell = dummy if net is None else unit
+            top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(xu, yu))))
             gy = yu + track_y[gate_index]
             if net is None:
                 # dummy: drain, source and gate on the supply rail
@@ -229,6 +266,22 @@ def draw_array(layout, top, spec, table, x0, y0):
             top.box("met2", sx + 0.015, ty - 0.21, sx + 0.385, ty + 0.07)
             top.box("via2", sx + 0.1, ty - 0.17, sx + 0.3, ty + 0.03)
             levels[net].append(ty)
+
+    # A unit taller than the latch-up rule allows (every n-diff within 15 um
+    # of a substrate tap) gets a tap strip between each pair of columns,
+    # joined to the strips between the rows and contacted beside each unit.
+    if spec["column_taps"]:
+        top_tap = y0 + rows * pitch + 0.68
+        for c in range(columns - 1):
+            tx = x0 + c * column + w + 0.70
+            top.box("tap", tx, y0 + 0.27, tx + 0.41, top_tap)
+            top.box(spec["tap_implant"], tx - 0.125, y0 + 0.135, tx + 0.535, top_tap + 0.135)
+            for r in range(rows):
+                y, end = y0 + r * pitch + BAND + 0.3, y0 + (r + 1) * pitch - 0.3
+                while y + 0.17 <= end:
+                    top.square("licon", tx + 0.12, y, 0.17)
+                    y += 0.57
+            top.box("li", tx + 0.04, y0 + 0.39, tx + 0.37, top_tap - 0.12)
 
     for k, net in enumerate(tracks):
         sx = spines_x + SPINE * k
@@ -275,9 +328,9 @@ def main(argv):
     layout.dbu = 0.001
     top = Drawing(layout, layout.create_cell("escdrv_dac_array"))
 
-    nmos = {"name": "nmos", "size": sizes[NFET], "tracks": NMOS_TRACKS, "gate": "VGN", "supply": "VSS",
+    nmos = {"name": "nmos", "size": sizes[NFET], "stack": STACK[NFET], "column_taps": True, "tracks": NMOS_TRACKS, "gate": "VGN", "supply": "VSS",
             "implant": "nsdm", "tap_implant": "psdm", "well": False}
-    pmos = {"name": "pmos", "size": sizes[PFET], "tracks": PMOS_TRACKS, "gate": "VGP", "supply": "VDD",
+    pmos = {"name": "pmos", "size": sizes[PFET], "stack": STACK[PFET], "column_taps": False, "tracks": PMOS_TRACKS, "gate": "VGP", "supply": "VDD",
             "implant": "psdm", "tap_implant": "nsdm", "well": True}
     tables = {NFET: nmos_table(), PFET: pmos_table(counts[PFET])}
     for model, table in tables.items():

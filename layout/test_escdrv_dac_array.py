@@ -45,7 +45,7 @@ def test_centroid_order_free():
 # ---------------------------------------------------------------------------
 def test_tables_hold_the_schematic():
     counts, sizes = array.read_schematic(ROOT / "circuits" / "escdrv_dac_array.sp")
-    assert sizes[array.PFET] == (2.0, 8.0) and sizes[array.NFET] == (2.0, 20.0)
+    assert sizes[array.PFET] == (2.0, 16.0) and sizes[array.NFET] == (4.0, 20.0)
     drawn = Counter(net for row in array.pmos_table(counts[array.PFET]) for net in row if net)
     assert drawn == counts[array.PFET] and sum(drawn.values()) == 514
     drawn = Counter(net for row in array.nmos_table() for net in row if net)
@@ -81,3 +81,32 @@ def test_unreadable_schematic_fails(tmp_path, line):
 def test_missing_schematic_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         array.read_schematic(tmp_path / "absent.sp")
+
+
+# ---------------------------------------------------------------------------
+# Stacked prescaler units
+# ---------------------------------------------------------------------------
+NFET = "sky130_fd_pr__nfet_01v8 w=4.0 l=20.0"
+
+
+def test_stack_counts_once_on_its_drain(tmp_path):
+    path = tmp_path / "array.sp"
+    path.write_text(f"XPa P1 VGN m1 VSS {NFET}\nXPb m1 VGN VSS VSS {NFET}\n"
+                    f"XQa P1 VGN m2 VSS {NFET}\nXQb m2 VGN VSS VSS {NFET}\n"
+                    f"XU AF0 VGP VDD VDD {UNIT}\n")
+    counts, sizes = array.read_schematic(path)
+    assert counts[array.NFET] == {"P1": 2}
+    assert counts[array.PFET] == {"AF0": 1}
+    assert sizes[array.NFET] == (4.0, 20.0)
+
+
+@pytest.mark.parametrize("text", [
+    f"XPb P1 VGN VSS VSS {NFET}\n",                                              # one device, not two
+    f"XPa P1 VGN m1 VSS {NFET}\nXPb m1 VGN VSS VSS {NFET}\nXQa P2 VGN m1 VSS {NFET}\n",  # shared inner node
+    f"XPa P1 VGN m1 VSS {NFET}\nXPb m1 VGN m2 VSS {NFET}\nXPc m2 VGN VSS VSS {NFET}\n",  # three in series
+])
+def test_broken_stack_fails(tmp_path, text):
+    path = tmp_path / "array.sp"
+    path.write_text(text)
+    with pytest.raises(SystemExit):
+        array.read_schematic(path)

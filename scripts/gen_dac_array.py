@@ -13,10 +13,12 @@ Run from the project root: python3 scripts/gen_dac_array.py
 import sys
 from pathlib import Path
 
-# unit sizes (um)
-PRESCALE_W, PRESCALE_L = 2.0, 20.0
-ARRAY_W, ARRAY_L = 2.0, 8.0
+# unit sizes (um); a prescaler unit is two devices in series on one gate,
+# because the kit's nfet_01v8 bins end at L = 20 um
+PRESCALE_W, PRESCALE_L, PRESCALE_STACK = 4.0, 20.0, 2
+ARRAY_W, ARRAY_L = 2.0, 16.0
 DIFFUSION = 0.29
+GATE_GAP = 0.42
 
 # prescaler groups: name, units
 PRESCALE_GROUPS = [("PFIX", 1), ("P0", 1), ("P1", 2), ("P2", 4)]
@@ -31,10 +33,26 @@ ARRAY_REFERENCE = 4
 SIDES = ("A", "B")
 
 
-def geometry(width):
-    area = width * DIFFUSION
-    perimeter = 2 * (width + DIFFUSION)
-    return f"ad={area:.3f} as={area:.3f} pd={perimeter:.2f} ps={perimeter:.2f}"
+def geometry(width, drain=DIFFUSION, source=DIFFUSION):
+    """Junctions of a device whose drain and source strips are this long.
+
+    The uncontacted strip between two stacked gates is shared, half to each.
+    """
+    return (f"ad={width * drain:.3f} as={width * source:.3f} "
+            f"pd={2 * (width + drain):.2f} ps={2 * (width + source):.2f}")
+
+
+def stack(name, drain, gate, source, body, model, width, length, count, comment):
+    """count devices in series from drain to source on one gate."""
+    nodes = [drain] + [f"{name}_s{k}" for k in range(1, count)] + [source]
+    lines = []
+    for k in range(count):
+        top = DIFFUSION if k == 0 else GATE_GAP / 2
+        bottom = DIFFUSION if k == count - 1 else GATE_GAP / 2
+        suffix = "" if count == 1 else "abcdefgh"[k]
+        lines.append(f"X{name}{suffix} {nodes[k]} {gate} {nodes[k + 1]} {body} {model} w={width} l={length} "
+                     f"{geometry(width, top, bottom)} $ {comment}")
+    return lines
 
 
 def ports():
@@ -58,23 +76,28 @@ def netlist():
         rule,
         "* Prescaler units",
         rule,
-        f"* {PRESCALE_W} x {PRESCALE_L} um nfet in strong inversion, about 0.25 V overdrive at",
-        "* 0.5 uA. The 1:2:4:8 ratio sets every segment step, so each unit has",
-        "* 2.5 times the area of an array unit.",
+        f"* {PRESCALE_STACK} x {PRESCALE_W} x {PRESCALE_L} um nfet in series, as one {PRESCALE_W} x "
+        f"{PRESCALE_STACK * PRESCALE_L:g} um device in",
+        "* strong inversion, about 0.25 V overdrive at 0.5 uA. The 1:2:4:8 ratio",
+        "* sets every segment step. At 2 x 20 um the prescaler gave the step at",
+        "* code 32 a sigma of 0.75 % at slow; four times the area halves it.",
     ]
-    nfet = f"sky130_fd_pr__nfet_01v8 w={PRESCALE_W} l={PRESCALE_L} {geometry(PRESCALE_W)}"
+    nfet = "sky130_fd_pr__nfet_01v8"
     for index in range(PRESCALE_REFERENCE):
-        lines.append(f"XPREF{index} VGN VGN VSS VSS {nfet} $ reference diode, 1 uA over two units")
+        lines += stack(f"PREF{index}", "VGN", "VGN", "VSS", "VSS", nfet, PRESCALE_W, PRESCALE_L, PRESCALE_STACK,
+                       "reference diode, 1 uA over two units")
     for name, count in PRESCALE_GROUPS:
         for index in range(count):
-            lines.append(f"XP{name}_{index} {name} VGN VSS VSS {nfet} $ prescaler unit")
+            lines += stack(f"P{name}_{index}", name, "VGN", "VSS", "VSS", nfet, PRESCALE_W, PRESCALE_L,
+                           PRESCALE_STACK, "prescaler unit")
     lines += [
         "",
         rule,
         "* Array units",
         rule,
-        f"* {ARRAY_W} x {ARRAY_L} um low-Vt pfet, 0.125 to 1 uA, so the source still has",
-        "* 0.5 V of compliance at 1.62 V and -40 C with 1 uA a unit.",
+        f"* {ARRAY_W} x {ARRAY_L:g} um low-Vt pfet, 0.125 to 1 uA. Twice the area of the first",
+        "* 2 x 8 um unit, which gave the step at code 32 a sigma of 0.74 % at slow;",
+        "* the longer unit also works nearer strong inversion at 0.125 uA.",
     ]
     pfet = f"sky130_fd_pr__pfet_01v8_lvt w={ARRAY_W} l={ARRAY_L} {geometry(ARRAY_W)}"
     for index in range(ARRAY_REFERENCE):

@@ -53,9 +53,10 @@ UPDATES = 3
 # crossings 9 to 21 and 21 to 33, and the envelope is extrapolated to its
 # settled value, which the detector's gain from a sine at the corner turns
 # into VDET - VREF. A phase whose code lies more than one code from the lock
-# so found is followed by one next to lock.
+# so found is followed by one next to lock; climbing, the start code itself
+# must have been measured below the window.
 CALIBRATION_TIME = 4.5e-6
-CALIBRATION_PHASES = 3
+CALIBRATION_PHASES = 4
 CROSSINGS = (9, 21, 33)
 
 BLOCKS = ["escdrv_dac.sp", "escdrv_core.sp"]
@@ -381,7 +382,9 @@ def calibration_lines(guess, q, high, low, vdd, kick, gain):
             "    if lock <= 16",
             "      set done = 1",
             "    end",
-            "    if code = lock - 1 or code = lock",
+            # the start's own amplitude must have been measured below the
+            # window, so a phase at lock is followed by one below it
+            "    if code = lock - 1",
             f"      let start = lock + {START_OFFSET_HIGH_Q}",
             '      set start = "$&start"',
             "      set done = 1",
