@@ -57,6 +57,11 @@ UPDATES = 3
 # must have been measured below the window.
 CALIBRATION_TIME = 4.5e-6
 CALIBRATION_PHASES = 4
+# The settled estimate of a phase was 3.7 % below the amplitude that the
+# regulation run then held at Q 100 and fast, so a climbing start must be
+# estimated at least this far below the window's lower edge; where the
+# estimate is good, the start lies two codes below lock.
+START_MARGIN = 0.04
 CROSSINGS = (9, 21, 33)
 
 BLOCKS = ["escdrv_dac.sp", "escdrv_core.sp"]
@@ -373,7 +378,7 @@ def calibration_lines(guess, q, high, low, vdd, kick, gain):
         lines += [
             "    let other = 127",
             "    while other >= 16",
-            f"      if {gain:.6f} * settled * units[other] / units[code] >= {low:.6f}",
+            f"      if {gain:.6f} * settled * units[other] / units[code] >= {low * (1 - START_MARGIN):.6f}",
             "        let lock = other",
             "      end",
             "      let other = other - 1",
@@ -383,7 +388,8 @@ def calibration_lines(guess, q, high, low, vdd, kick, gain):
             "      set done = 1",
             "    end",
             # the start's own amplitude must have been measured below the
-            # window, so a phase at lock is followed by one below it
+            # window by START_MARGIN, so a phase at lock is followed by one
+            # below it
             "    if code = lock - 1",
             f"      let start = lock + {START_OFFSET_HIGH_Q}",
             '      set start = "$&start"',
