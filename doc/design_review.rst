@@ -47,8 +47,8 @@ means the covering run is not built yet or has no figure of its own.
      - fatal
      - Prescaler units of array-unit size give a ratio sigma of 1.4 %, so the
        steps at codes 32, 64 and 96 fall under 1.5 % in one sample of six.
-     - Eight separate prescaler units of 2 um x 20 um (40 um2) in strong
-       inversion, each its own instance.
+     - Eight separate prescaler units in strong inversion, each its own instance;
+       first 2 um x 20 um, now two 4 um x 20 um in series (160 um2, D2).
      - dac rows, 30 samples a corner (see R11 and finding D2). Planted fault of a
        half-width prescaler unit in the drawn array, caught by the array-only row
        prescale_nominal.
@@ -146,14 +146,16 @@ named bench at the named corner.
      - A bench source in series with the coil holds the pin difference through the
        operating point and steps to zero at t = 0; the detector's filter nodes start
        settled; the start code is found by calibration runs at the corner.
-     - top: at Q 5 the start lands two codes above lock at every corner. At Q 100 the
-       first update holds where it should climb (tt and slow), which is open.
+     - top: at Q 5 the start lands two codes above lock at every corner. At Q 100 a
+       climbing start must have been measured in its own calibration phase at least 4 %
+       below the window's lower edge (failure notes 32 and 37).
    * - R13
      - serious
      - One whole signoff run must stay under 180 CPU minutes.
-     - The dac bench loads each output with the driver's input diode alone; refbuf and
-       cmloop drop their extra operating point.
-     - README run-time table.
+     - The dac bench loads each output with the driver's input diode alone and sweeps
+       in a transient; refbuf and cmloop drop their extra operating point; every bench
+       simulates the merged extraction of the array (D5, D6).
+     - README run-time table; ``.ci/run`` prints the CPU time of the whole run.
    * - R14
      - serious
      - 158 pF across the coil makes the common-mode loop unstable at slow.
@@ -175,11 +177,31 @@ named bench at the named corner.
    * - D2
      - serious
      - The 2 um x 20 um prescaler units give a first-doubling sigma of 0.32 to 0.38 %
-       against the 0.3 % planned. With the nominal step at code 32 below 3.23 %, one
-       sample of 30 falls just under 1.5 %.
-     - Not fixed. Units of twice the area need twice the prescaler current and eight
-       reference units, so the array, its layout and the bias change together.
-     - dac_step_min, 30 samples; array-only row prescale_ratio (pending).
+       against the 0.3 % planned, and the step at code 32 has a sigma of 0.93 % at
+       slow, of which the prescaler gives 0.75 % and the array PMOS 0.74 % (failure
+       note 35): code 31 and code 32 use other groups at other unit currents.
+     - Each prescaler unit is two 4 um x 20 um NMOS in series on one gate (four times
+       the area at the same current), with tap strips between the columns for the
+       latch-up rule; each array unit is 2 um x 16 um.
+     - dac_step_min, 30 samples a corner: worst 2.04 % at slow; prescale_ratio sigma
+       0.15, 0.23 and 0.15 % at tt, slow and fast (``signoff sim`` runs of 20 December
+       2026).
+   * - D5
+     - serious
+     - Under signoff's HSPICE compatibility every point of a ``dc`` sweep is solved from
+       scratch, so the dac bench cost 28 s a run at tt and 67 s at slow.
+     - The dac bench steps the code in a transient of one second a code, with gear
+       integration and no truncation-error control.
+     - dac: all 112 code currents within 6e-6 of the dc sweep (failure note 33).
+   * - D6
+     - serious
+     - Magic's extraction of the array holds 684 devices, each a kit subcircuit, and
+       every bench that holds the array evaluated them all.
+     - layout/reduce_extraction.py merges the parallel units of each group (``m`` and
+       ``mult``), drops the dummies and keeps every capacitor; signoff checks it
+       against the schematic and Magic's capacitance.
+     - layout tests of the merging; 30-sample group-ratio sigmas within sampling error
+       of Magic's netlist (failure note 34).
    * - D3
      - serious
      - The ladder servo had 34.4 deg at slow, and the VREF buffer 55.9 deg at fast.

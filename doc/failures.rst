@@ -309,3 +309,63 @@ against 5 % at fast from code 52 to 53), so the start chosen one code below lock
 inside the window at slow and fast, holds for every update, and gives no step for the window
 margin. The update grid is now taken from the bench's clock, so such a run still reports its
 held amplitudes. It is open.
+
+33 DC sweeps solved from scratch
+================================
+
+signoff runs ngspice with HSPICE compatibility (``ngbehavior=hsa``), under which every
+point of a ``dc`` sweep is solved by the whole operating-point ladder from scratch: 24
+Newton iterations a point at tt whatever the step, and gmin stepping at codes 96 to 127 at
+slow (28 s and 67 s a dac run). The dac bench now steps the code once a second in a
+transient with gear integration and no truncation-error control, so each point starts from
+the one before and its capacitors carry no current. On the same netlist the currents of all
+112 codes agreed with the dc sweep within 6e-6, and the steps within 0.0006 %.
+
+34 Extracted array of 684 devices
+=================================
+
+Magic's extraction of the array holds 514 units, 143 dummies and 27 other devices, each an
+instance with its own parameter expressions, so every bench that held it spent most of its
+set-up and device evaluation on the array. layout/reduce_extraction.py now writes the same
+netlist with the parallel units of each group merged into one device with ``m = N`` and
+``mult = N``, junctions kept at their totals, dummies dropped and every wiring capacitor
+kept; signoff takes it as the array's own extraction and checks it against the schematic
+and Magic's capacitance. The kit scales each device's threshold draw by ``1/sqrt(w l
+mult)``, so a merged group gets the sigma of the sum of its units. Thirty samples of three
+ratios with VGP and VGN held gave sigmas of 0.98, 0.15 and 0.79 % on Magic's netlist and
+0.94, 0.19 and 0.79 % on the merged one (a deck run by hand on 20 December 2026 and not
+kept). A dac run at tt fell from 28 s to 6 s, with the same nominal steps to 1e-5 %.
+
+35 Smallest DAC step under mismatch
+===================================
+
+With 2 um x 20 um prescaler units and 2 um x 8 um array units, thirty samples at slow gave
+a smallest step of 0.79 %, always at code 32, where the step had a sigma of 0.93 %. Taking
+the mismatch out of parts of the array in copies of those runs (``mult = 1e8`` on the
+devices) split it into 0.75 % from the prescaler NMOS and 0.74 % from the array PMOS, of
+which the reference units gave 0.4 % and the groups switched at code 32 the rest: code 31
+uses F0 to F3 and E0 at 0.125 uA a unit and code 32 uses E0 alone at 0.25 uA. Scaling the
+draws as for larger devices gave a smallest step of 1.44 % for a prescaler of four times
+the area, 1.68 % with array units of twice the area as well, and 1.85 % for four times
+both. A 4 um x 40 um prescaler unit has no model (the nfet bins end at 20 um, as in entry 2),
+so each prescaler unit is now two 4 um x 20 um devices in series on one gate, and each array
+unit is 2 um x 16 um, which also works nearer strong inversion at 0.125 uA. The smallest
+step is now 2.04 % in 90 samples and the prescaler ratio's sigma 0.23 % at slow.
+
+36 Latch-up spacing and floating dummies of the stacked prescaler
+=================================================================
+
+The stacked prescaler unit is 41 um long, so the middle of its diffusion lay 20 um from the
+tap strips between the rows, and Magic's LU.2 rule (n-diffusion within 15 um of a substrate
+tap) failed on 30 places. A tap strip now runs between every pair of prescaler columns, at
+a pitch of w + 1.40 um. The stacked dummies left their middle diffusion floating, so LVS
+counted 40 devices where the schematic had 20; a dummy's middle strip is now contacted to
+its supply like its ends, and LVS drops it.
+
+37 Start inside the window at Q 100, after a measured start
+===========================================================
+
+Requiring the start code's own calibration phase to lie below the window (entry 32) was not
+enough at fast: the phase at code 52 settled, by its extrapolation, at 1.120 Vpp against a
+lower edge of 1.147 Vpp, but the regulation run then held 1.162 Vpp there. A climbing start
+must now be estimated 4 % below the lower edge.

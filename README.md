@@ -26,12 +26,17 @@ and "An Inductive Position Sensor ASIC" (section 3.3).
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, wired together in
 `escdrv_core`. The logic is `rtl/escdrv_ctrl.sv`, run in ngspice through d_cosim and Icarus.
 The DAC unit array is drawn by `layout/escdrv_dac_array.py` (common centroid, dummies on every
-edge, below), and every bench that holds the array simulates its Magic extraction.
+edge, below), and every bench that holds the array simulates its extraction: Magic's netlist
+with the parallel units of each group merged into one device (`m` and `mult` both N, so the
+kit scales each group's mismatch draw as for N units) and the dummies dropped, written by
+`layout/reduce_extraction.py` and checked by signoff against the schematic and Magic's
+capacitance.
 
 ![DAC unit array, drawn by layout/escdrv_dac_array.py](doc/dac_array_layout.png)
 
-Each DAC group is a set of low-Vt PMOS units (2 um x 8 um) behind always-biased low-Vt
-cascodes, one 0.5 um finger a unit as in the reference cascode. A low-Vt NMOS cuts each group
+Each DAC group is a set of low-Vt PMOS units (2 um x 16 um) behind always-biased low-Vt
+cascodes, one 0.5 um finger a unit as in the reference cascode. Each prescaler unit is two
+4 um x 20 um NMOS in series on one gate, with a substrate tap strip beside every column. A low-Vt NMOS cuts each group
 from its output, and an off group's cascode drain is parked at VDD, so the off NMOS sees a
 negative gate-source voltage and leaks nothing at 125 C. The cascode bias follows the unit
 current through a copy of four units.
