@@ -19,15 +19,8 @@ REN vdd en 1k
 * ---------------------------------------------------------------------------
 * Code source
 * ---------------------------------------------------------------------------
-* The code steps by one every second of a transient, from VFIRST (16) at
-* t = 0 to 127 at t = 111 s, and each logic input follows the coding table through
-* 1 kohm. Under signoff's HSPICE compatibility ngspice solves every point of
-* a dc sweep from scratch (about 24 iterations, with gmin stepping at slow);
-* a transient point starts from the one before it. One second is many
-* orders above every time constant here, and gear integration leaves no
-* capacitor current after a step, so each point is an operating point.
-VFIRST first 0 16
-BCODE code 0 V = v(first) + floor(time + 0.5)
+* VCODE is swept; each logic input follows the coding table through 1 kohm.
+VCODE code 0 16
 .func bit(x,k) {floor(x/2**k) - 2*floor(x/2**(k+1))}
 .func seg(x) {floor((x+0.25)/16)}
 .func off(x) {floor(x+0.25) - 16*seg(x)}
@@ -71,32 +64,19 @@ VMB itb db 0
 XINA 0 da txa escdrv_gmdrv_input
 XINB 0 db txb escdrv_gmdrv_input
 
+* Under signoff's HSPICE compatibility every point of a dc sweep is solved
+* from scratch. These guesses, the bias nodes at code 16 and tt, let that
+* solution converge without gmin stepping (33 iterations a point at tt
+* against 267); they are released before it converges.
+.nodeset v(xdac.vgp)=1.133 v(ibdac)=0.742 v(xdac.vcas)=0.800 v(xdac.vu)=0.578
+.nodeset v(xdac.aref)=1.308 v(da)=0.493 v(db)=0.493
+
 .control
 set num_threads=1
-* no time-step control by truncation error; a code step may take up to
-* 100 iterations before the step is cut
-option method=gear maxord=2 itl4=100 trtol=1e6
-tran 1 111 0 1
-* the last point of each code
-let points = length(time)
-let ia = vector(112)
-let ib = vector(112)
-let vda = vector(112)
-let seen = vector(112) * 0
-let k = 0
-while k < points
-  let c = floor(time[k] + 0.5)
-  let ia[c] = i(VMA)[k]
-  let ib[c] = i(VMB)[k]
-  let vda[c] = v(da)[k]
-  let seen[c] = 1
-  let k = k + 1
-end
-if mean(seen) < 1
-  echo "error: a code has no time point"
-  quit 1
-end
-let n = 112
+dc VCODE 16 127 1
+let ia = i(VMA)
+let ib = i(VMB)
+let n = length(ia)
 let stepa = 100 * (ia[1,n-1] / ia[0,n-2] - 1)
 let stepb = 100 * (ib[1,n-1] / ib[0,n-2] - 1)
 let lo = vecmin(stepa)
@@ -107,8 +87,8 @@ end
 if vecmax(stepb) > hi
   let hi = vecmax(stepb)
 end
-let vmax = vecmax(vda)
-let vmin = vecmin(vda)
+let vmax = vecmax(v(da))
+let vmin = vecmin(v(da))
 echo "step_min_pct = $&lo"
 echo "step_max_pct = $&hi"
 echo "v_diode_min = $&vmin"
@@ -121,8 +101,7 @@ let first_a = ia[0]
 let first_b = ib[0]
 set unit_a = "$&first_a"
 set unit_b = "$&first_b"
-* every group off: code 0, an operating point of its own
-alter VFIRST dc = 0
+alter VCODE dc = 0
 op
 let leak_a = 100 * 16 * abs(i(VMA)) / (255 * $unit_a)
 let leak_b = 100 * 16 * abs(i(VMB)) / (255 * $unit_b)

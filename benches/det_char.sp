@@ -22,10 +22,11 @@ RW    vws   vwref 10k
 * Tank stand-in
 * ---------------------------------------------------------------------------
 * ENV is the peak swing of each pin: 1.2 Vpp differential up to 13 us, a dip
-* to 1.05 Vpp at 16 us, then a ramp of 10 mVpp/us to 1.38 Vpp at 49 us.
+* to 1.05 Vpp at 16 us, then a ramp of 10 mVpp/us to 1.5 Vpp at 61 us, far
+* enough for an untrimmed window at the crossed corners.
 EMID  mids  0    vdd 0 0.5
 RMID  mids  vmid 1k
-VENV  env   0    PWL(0 0.3 13u 0.3 16u 0.2625 49u 0.345)
+VENV  env   0    PWL(0 0.3 13u 0.3 16u 0.2625 61u 0.375)
 BLC1  lc1s  0    V = v(mids) + v(env)*sin(2*pi*4e6*time)
 BLC2  lc2s  0    V = v(mids) - v(env)*sin(2*pi*4e6*time)
 RLC1  lc1s  lc1  1k
@@ -59,7 +60,7 @@ CLO   cmp_lo 0   5f
 set num_threads=1
 save v(vdet) v(vref) v(cmp_hi) v(cmp_lo) i(VDD)
 save v(xw.xcore.th) v(xw.xcore.tl) v(xw.vrb)
-tran 2n 49u 0 2.5n
+tran 2n 61u 0 2.5n
 
 * ---------------------------------------------------------------------------
 * Hold at 1.2 Vpp

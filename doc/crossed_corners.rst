@@ -10,8 +10,10 @@ three locked corners do not. They are defined in ``crossed/escdrv_crossed.toml``
 includes the sign-off configuration, and are run outside CI by ``make crossed``, which
 calls ``signoff sim crossed/escdrv_crossed.toml dac refbuf cmloop gmdrv_char det_char
 wcmp_loop --corner ss_hot,ff_low_hot,ff_cold,ss_rc_low,ff_rc_high --samples 0``. The
-figures below come from that run of 20 December 2026, on the schematic with the DAC
-array extracted, without mismatch. The table below gives the corners.
+figures below come from that run of 20 December 2026 with the stacked prescaler and the
+2 um x 16 um array units, on the schematic with the DAC array's merged extraction,
+without mismatch; the dac rows come from the same command for the dac bench alone, run
+after the bench gained its ``.nodeset`` guesses. The table below gives the corners.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +66,7 @@ configuration is named where the bench has one.
      - ff_rc_high
    * - refbuf, refbuf_pm (deg, at least 50)
      - 58.8
-     - 54.5
+     - 54.4
      - 57.8
      - 58.6
      - 58.6
@@ -75,11 +77,11 @@ configuration is named where the bench has one.
      - 81.4
      - 85.2
    * - cmloop, 158 pF across the coil (deg, stretch)
-     - 1.9
-     - 9.1
-     - 19.3
-     - -2.6
-     - 12.6
+     - 2.1
+     - 9.4
+     - 19.4
+     - -2.5
+     - 12.9
    * - wcmp_loop, worst of the three loops (deg, at least 50)
      - 73.0
      - 68.1
@@ -87,11 +89,11 @@ configuration is named where the bench has one.
      - 71.0
      - 76.4
    * - dac, smallest nominal step (%, dac_nominal_min at least 3.0)
-     - 2.94
-     - 2.73
+     - 2.84
+     - 2.72
+     - 2.97
+     - 2.91
      - 2.88
-     - 2.94
-     - 2.71
    * - dac, largest nominal step (%, at most 6.5)
      - 6.25
      - 6.25
@@ -103,7 +105,7 @@ configuration is named where the bench has one.
      - 0.084
      - 0.00001
      - 0.0000005
-     - 0.109
+     - 0.110
    * - gmdrv_char, limit over 2 I_TAIL at 10 uA and 248 uA
      - 1.006, 0.977
      - 1.021, 1.002
@@ -116,12 +118,12 @@ configuration is named where the bench has one.
      - 6.6
      - 10.3
      - 13.9
-   * - det_char, window and centre
+   * - det_char, window and centre at TRIM 16
      - 8.99 %, 1.205 Vpp
-     - 8.99 %, 1.199 Vpp
+     - 8.98 %, 1.199 Vpp
      - 8.97 %, 1.206 Vpp
      - 8.98 %, 1.199 Vpp
-     - no trip
+     - 8.96 %, 1.258 Vpp
 
 3 What failed
 =============
@@ -130,9 +132,17 @@ The nominal DAC steps miss dac_nominal_min at every crossed corner, as at the lo
 corners; the resistors and capacitors do not touch the DAC, so ss_rc_low and ff_rc_high
 repeat slow and fast. The driver misses two of its own budgets: its limit is 2.9 % low
 at 248 uA at ss_rc_low and 2.6 % high at ff_rc_high (budget 2 %), and its phase lag at
-4 MHz reaches 14.3 deg at ff_low_hot (budget 10 deg). These budgets carry no row.
+4 MHz reaches 14.3 deg at ff_low_hot (budget 10 deg). These budgets carry no row. A
+transient code sweep tried in the dac bench in this revision could not step from code 79
+to 80 at ff_cold; the bench keeps its dc sweep (failure note 33).
 
-At ff_rc_high the detector bench failed: neither comparator output rose on the bench's
-amplitude ramp to 1.38 Vpp, so the trip times were not found. The window comparator's
-own loop bench at that corner gives 76.4 deg. The cause is not found yet, and the case
-is listed in the sign-off pending list until it is mended and kept as a row.
+At ff_rc_high the detector bench first failed: the upper comparator output did not rise
+on the bench's amplitude ramp, which ended at 1.38 Vpp, so its trip time was not found. A
+copy of the deck with measures added at eight instants showed the window at TRIM 16
+shifted up (the lower threshold at 1.20 Vpp at the hold) and the upper comparator's input
+still 4.8 mV short at 48 us. The bench's ramp now runs on at 10 mVpp/us to 1.5 Vpp at
+61 us. With it, ``signoff sim crossed/escdrv_crossed.toml det_char --corner ff_rc_high
+--samples 0`` (20 December 2026) gives a window of 8.96 % centred at 1.258 Vpp at TRIM 16
+and 1.02 % a TRIM step: the block works there, and its untrimmed centre lies 4.8 % high,
+which the trim at 27 C takes out. The table above comes from the run with the longer
+ramp.

@@ -152,8 +152,8 @@ named bench at the named corner.
    * - R13
      - serious
      - One whole signoff run must stay under 180 CPU minutes.
-     - The dac bench loads each output with the driver's input diode alone and sweeps
-       in a transient; refbuf and cmloop drop their extra operating point; every bench
+     - The dac bench loads each output with the driver's input diode alone and guesses
+       its bias nodes; refbuf and cmloop drop their extra operating point; every bench
        simulates the merged extraction of the array (D5, D6).
      - README run-time table; ``.ci/run`` prints the CPU time of the whole run.
    * - R14
@@ -183,16 +183,16 @@ named bench at the named corner.
      - Each prescaler unit is two 4 um x 20 um NMOS in series on one gate (four times
        the area at the same current), with tap strips between the columns for the
        latch-up rule; each array unit is 2 um x 16 um.
-     - dac_step_min, 30 samples a corner: worst 2.04 % at slow; prescale_ratio sigma
-       0.15, 0.23 and 0.15 % at tt, slow and fast (``signoff sim`` runs of 20 December
+     - dac_step_min, 30 samples a corner: worst 2.20, 2.04 and 2.20 % at tt, slow and
+       fast; prescale_ratio sigma 0.19, 0.23 and 0.15 % (``.ci/run`` of 20 December
        2026).
    * - D5
      - serious
      - Under signoff's HSPICE compatibility every point of a ``dc`` sweep is solved from
        scratch, so the dac bench cost 28 s a run at tt and 67 s at slow.
-     - The dac bench steps the code in a transient of one second a code, with gear
-       integration and no truncation-error control.
-     - dac: all 112 code currents within 6e-6 of the dc sweep (failure note 33).
+     - The dac bench gives the operating point ``.nodeset`` guesses for its seven bias
+       nodes; a transient code sweep was tried and dropped (failure note 33).
+     - dac: 6, 11 and 3.5 s a run at tt, slow and fast; the steps unchanged to 0.0003 %.
    * - D6
      - serious
      - Magic's extraction of the array holds 684 devices, each a kit subcircuit, and
@@ -202,6 +202,15 @@ named bench at the named corner.
        against the schematic and Magic's capacitance.
      - layout tests of the merging; 30-sample group-ratio sigmas within sampling error
        of Magic's netlist (failure note 34).
+   * - D7
+     - serious
+     - The 2 um x 16 um array units double the gate capacitance on VGP. In a dac-bench
+       transient at code 127 and tt, VGP dips 112 mV when EN rises and is still 9 mV
+       low 15 us later, and the tail current overshoots by half.
+     - Not fixed. The start-up row still holds, so the dip is kept and noted.
+     - startup: 6.75 and 9.11 us at Q 5 at tt and fast against 3.69 and 4.63 us with
+       the 2 um x 8 um unit (row limit 10 us); a transient of the dac bench's deck with
+       EN stepped, run by hand.
    * - D3
      - serious
      - The ladder servo had 34.4 deg at slow, and the VREF buffer 55.9 deg at fast.

@@ -316,10 +316,15 @@ held amplitudes. It is open.
 signoff runs ngspice with HSPICE compatibility (``ngbehavior=hsa``), under which every
 point of a ``dc`` sweep is solved by the whole operating-point ladder from scratch: 24
 Newton iterations a point at tt whatever the step, and gmin stepping at codes 96 to 127 at
-slow (28 s and 67 s a dac run). The dac bench now steps the code once a second in a
-transient with gear integration and no truncation-error control, so each point starts from
-the one before and its capacitors carry no current. On the same netlist the currents of all
-112 codes agreed with the dc sweep within 6e-6, and the steps within 0.0006 %.
+slow (28 s and 67 s a dac run). Stepping the code once a second in a transient instead, so
+that each point starts from the one before, matched the dc sweep within 6e-6 and took 5 s
+at tt, but at the crossed corner ff, 1.98 V, -40 C it could not step from code 79 to 80
+and cut its time step for ten minutes before it gave up. With the stacked prescaler and
+the longer array units the dc sweep needed gmin stepping at every point at tt (267
+iterations a point, 36 s). The dac bench now keeps the dc sweep and gives the operating
+point ``.nodeset`` guesses for seven bias nodes, taken at code 16 and tt: 33 iterations a
+point, 6 s at tt, 11 s at slow, 3.5 s at fast and 29 s at ff, 1.98 V, -40 C, with the
+steps unchanged to 0.0003 %.
 
 34 Extracted array of 684 devices
 =================================
@@ -369,3 +374,20 @@ Requiring the start code's own calibration phase to lie below the window (entry 
 enough at fast: the phase at code 52 settled, by its extrapolation, at 1.120 Vpp against a
 lower edge of 1.147 Vpp, but the regulation run then held 1.162 Vpp there. A climbing start
 must now be estimated 4 % below the lower edge.
+
+38 Fault builds refused by the extraction
+=========================================
+
+The first CI run after entry 34 rebuilt the merged netlist in both array faults, and
+``signoff extract`` refuses a layout that does not match its schematic: the open-drain fault
+is such a layout, and the half-width prescaler unit, drawn left-aligned, left its gate
+contact off the gate track. signoff counts a build that fails as no catch. The open-drain
+fault now builds only the GDS, and the narrow unit is drawn right-aligned, so its gate
+contact sits where a full unit's does; both faults are caught again.
+
+39 Detector bench ramp too short for an untrimmed window
+========================================================
+
+At the crossed corner ff, 1.98 V, 125 C with high passives the window at TRIM 16 lies
+4.8 % high, and with the filters' lag the upper comparator had not tripped when the
+bench's ramp ended at 1.38 Vpp. The ramp now runs to 1.5 Vpp.

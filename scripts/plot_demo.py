@@ -78,7 +78,7 @@ def main(argv):
     bottom.step(time[running] * 1e6, code[running], where="post", color="tab:red")
     bottom.set_ylabel("code")
     bottom.set_xlabel("time (us)")
-    figure.suptitle(f"escdrv regulation, {folder.name}, schematic", fontsize=9)
+    figure.suptitle(f"escdrv regulation, {folder.name}, schematic with the DAC array extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(argv[2])
     print(f"wrote {argv[2]}")

@@ -57,63 +57,69 @@ ESD and board.
 
 The table below gives every row at tt, slow and fast, with the worst of 30 mismatch samples
 where the row has them. Every figure comes from the `signoff run` of `.ci/run` on a clean
-clone on 20 December 2026 (2403 s), on the schematic of every block but the DAC unit array,
-which is extracted from its layout (tagged "extracted"), unless the row names another run.
-"tt" is 1.8 V and 27 C, "slow" ss at 1.62 V and -40 C with high resistors and capacitors,
-"fast" ff at 1.98 V and 125 C with low ones.
+clone on 20 December 2026 (section 7), on the schematic of every block but the DAC unit
+array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V and 27 C,
+"slow" ss at 1.62 V and -40 C with high resistors and capacitors, "fast" ff at 1.98 V and
+125 C with low ones.
 
 | row | limit | tt | slow | fast | 30-sample worst, tt / slow / fast | status |
 |---|---|---|---|---|---|---|
-| function, Q 5 (function_tt at tt) | 8 % | 2.41 % (code 122) | 0.58 % (125) | 2.21 % (121) | | met |
-| function, Q 100 (function_tt at tt) | 8 % | 5.78 % (code 51) | 2.29 % (52) | 2.46 % (52) | | met |
-| supply_current, Q 100 | 300 uA | 144.2 uA | | | | met |
-| startup, Q 5 / Q 100 | 10 us | 3.69 / 2.67 us | 3.60 / 2.82 us | 4.63 / 2.82 us | | met |
+| function, Q 5 (function_tt at tt) | 8 % | 1.87 % (code 122) | 0.35 % (125) | 5.42 % (122) | | met |
+| function, Q 100 (function_tt at tt) | 8 % | 0.40 % (code 52) | 7.70 % (51) | 3.17 % (52) | | met |
+| supply_current, Q 100 | 300 uA | 144.1 uA | | | | met |
+| startup, Q 5 / Q 100 (extracted) | 10 us | 6.75 / 3.92 us | 5.59 / 3.85 us | 9.11 / 4.04 us | | met |
 | refbuf_pm | 50 deg | 58.2 deg | 63.4 deg | 54.1 deg | | met |
-| dac_step_min (extracted) | 1.5 % | | | | 1.436 / 1.178 / 1.498 % | pending |
-| dac_step_max (extracted) | 8 % | | | | 6.61 / 6.72 / 6.54 % | met |
-| dac_nominal_min (extracted, project row) | 3.0 % | 2.91 % | 2.94 % | 2.71 % | | pending |
+| dac_step_min (extracted) | 1.5 % | | | | 2.20 / 2.04 / 2.20 % | met |
+| dac_step_max (extracted) | 8 % | | | | 6.43 / 6.48 / 6.40 % | met |
+| dac_nominal_min (extracted, project row) | 3.0 % | 2.95 % | 2.91 % | 2.88 % | | pending |
 | dac_nominal_max (extracted, project row) | 6.5 % | 6.25 % | 6.25 % | 6.25 % | | met |
-| dac_off_leak (extracted, project row) | 1 % of a unit | 0.0002 % | 0.0000005 % | 0.109 % | | met |
-| cmloop_pm (project row) | 50 deg | 84.5 deg | 82.1 deg | 84.1 deg | | met |
-| cmloop_floating_pm (stretch) | | 10.2 deg | -5.0 deg | 15.9 deg | | reported |
-| window_margin, Q 5 / Q 100 (project row) | above 0 | 5.76 / 3.32 % | 6.98 % / not measured | 4.89 % / not measured | | pending |
+| dac_off_leak (extracted, project row) | 1 % of a unit | 0.0002 % | 0.0000005 % | 0.110 % | | met |
+| cmloop_pm (project row) | 50 deg | 84.5 deg | 82.2 deg | 84.1 deg | | met |
+| cmloop_floating_pm (stretch) | | 10.4 deg | -5.0 deg | 16.1 deg | | reported |
+| window_margin, Q 5 / Q 100 (project row) | above 0 | 5.71 / 2.64 % | 6.99 / 3.59 % | 5.11 / 2.36 % | | met |
 | wcmp_servo_pm (project row) | 50 deg | 90.4 deg | 104.5 deg | 77.7 deg | | met |
 | wcmp_vrefbuf_pm (project row) | 50 deg | 74.3 deg | 82.0 deg | 68.0 deg | | met |
 | wcmp_vi_pm (project row) | 50 deg | 70.6 deg | 72.4 deg | 71.4 deg | | met |
 | wcmp_width_err, 3 sigma (project row) | 0.85 % | | | | 0.66 / 0.63 / 0.75 % | met |
-| prescale_ratio, sigma, array alone (extracted, project row) | 0.3 % | | | | 0.323 / 0.378 / 0.273 % | pending |
+| prescale_ratio, sigma, array alone (extracted, project row) | 0.3 % | | | | 0.188 / 0.225 / 0.153 % | met |
 | prescale_nominal, array alone (extracted, project row) | 0.1 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | | met |
 
-The figure below shows the Q 5 run at tt from the same CI run (schematic, array extracted):
-the tank envelope and the code, which falls from the start code 124 to 122 and holds there.
+The rows function, supply_current, startup, cmloop and window_margin hold the DAC array too,
+so their figures are also on the extracted array. The figure below shows the Q 5 run at tt
+(`.ci/run` of 20 December 2026 at commit 0deb69c, whose escdrv configuration ran the same
+circuits and benches as the run in section 7): the tank envelope and the code, which falls
+from the start code 124 to 122 and holds there.
 
 ![Regulation at Q 5, tt](doc/regulation_tt_q5.png)
 
 Three planted faults are caught in that run: the refbuf Miller capacitor at a tenth
 (refbuf_pm), a half-width prescaler unit drawn in the array and its schematic
 (prescale_nominal) and an open unit drain in the layout (lvs). DRC shows no error in either
-deck and LVS matches, on 524 devices and 31 ports.
+deck and LVS matches, on 534 devices and 31 ports.
 
-The smallest DAC step misses 1.5 % in one sample of 30 at each corner, the same sample, and
-every other sample stays above 1.76 %. In that sample the step at code 32, the first
-prescaler doubling, falls to 1.44 % on ITA and 1.52 % on ITB at tt, so the shared prescaler
-is off by about 1.4 %, and the nominal step there is already 0.3 to 0.5 % below the coding
-table. At ff and
-125 C the low-Vt unit's source-gate voltage at D = 0 (0.35 V) is less than its own saturation
-voltage plus the reference cascode's, so the reference units sit at another drain voltage
-than the output units. Three designs were tried for this, the last with a servo amplifier
-that met the nominal steps at tt and fast but cost 140 to 200 s of CPU a DAC run. At Q 100 the
-calibrated start lands inside the window at slow and fast, so those runs show no step between
-adjacent codes and the window margin is not measured there. At tt the first update at Q 100
-holds code 51 at 5.8 % low, because the detector is still settling, and the loop climbs to
-code 52 at the second. Every unmet row stands in `signoff/pending` with its reason.
+The smallest DAC step holds 1.5 % in all 90 samples since the prescaler units became two
+4 um x 20 um NMOS in series and the array units 2 um x 16 um (failure note 35). The nominal
+steps at the prescaler changes still miss the project row dac_nominal_min by 0.05 to 0.12 %:
+at ff and 125 C the low-Vt unit's source-gate voltage at D = 0 is less than its own
+saturation voltage plus the reference cascode's, so the reference units sit at another drain
+voltage than the output units. Three designs were tried for this, the last with a servo
+amplifier that met the nominal steps at tt and fast but cost 140 to 200 s of CPU a DAC run
+(failure note 19); it stays in `signoff/pending` with its best figures.
+
+A climbing start at Q 100 is now estimated at least 4 % below the window's lower edge, so it
+lies one code below lock at slow and fast and two at tt (50, 51, 52), and every run shows a
+step between adjacent codes. At slow and Q 100 the first update holds code 51 at 1.1076 Vpp,
+7.7 % low, at the window's lower edge, and the loop climbs to 52 at the second update. The
+longer array units doubled the gate capacitance on VGP: at EN it dips 112 mV and recovers
+over more than 15 us, the tail current overshoots by half, and the start-up time at Q 5 rose
+from 3.69 to 6.75 us at tt and from 4.63 to 9.11 us at fast, within the 10 us limit (finding
+D7 of the design review).
 
 The crossed corners (ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, ff at 1.98 V and -40 C,
 and ss and ff with their passives at the opposite extreme) are run by `make crossed` and
-recorded in doc/crossed_corners.rst. There the detector bench found no comparator trip at ff,
-1.98 V and 125 C with high passives, which is open. The model rows (amplitude, agreement,
-hunting), the logic testbench and flow rows, the model's planted fault and the datasheet are
-not built yet.
+recorded in doc/crossed_corners.rst. The model rows (amplitude, agreement, hunting), the
+logic testbench and flow rows, the model's planted fault and the datasheet are not built
+yet.
 
 ## 4 Use
 
@@ -134,7 +140,8 @@ the plot was written.
 
 `make dac`, `make startup`, `make refbuf`, `make cmloop`, `make top`, `make gmdrv_char`,
 `make det_char`, `make wcmp_loop` and `make wcmp_window` run one bench at one corner
-(`CORNER=tt` by default). `make layout` draws the array into build/layout, and `make crossed`
+(`CORNER=tt` by default). `make layout` draws the array into build/layout and writes its
+merged extraction there (`make array-netlist` alone does the latter), and `make crossed`
 runs the block benches at the crossed corners.
 
 ## 5 Tools
@@ -155,40 +162,44 @@ runs the block benches at the crossed corners.
 ## 6 Block figures
 
 The figures below come from each block's own bench at tt, on the schematic with the DAC
-array extracted (`signoff sim signoff/escdrv.toml BENCH --corner tt`).
+array extracted (`signoff sim signoff/escdrv.toml BENCH --corner tt`). gmdrv_char and
+det_char hold no part of the DAC, and their figures come from runs before the array's last
+change.
 
 | block | bench | figures |
 |---|---|---|
 | escdrv_gmdrv | gmdrv_char | limit / (2 I_TAIL) 1.0076 at 10 uA and 1.0068 at 248 uA; Gm 5.54 mS at code 127; V0 77.5 mV near lock; 8.3 deg lag at 4 MHz; 27 uA supply at the Q 100 lock point |
 | escdrv_rect, escdrv_wcmp | det_char | VDET - VREF 190.3 mV at 1.2 Vpp; window 8.98 % centred at 1.204 Vpp; 1.01 % a TRIM step; 0.025 mV ripple; 27.5 uA for both |
-| escdrv_dac | dac | 2.07 uA at code 16 (2.01 uA slow, 2.15 uA fast); ITAIL diode 0.49 to 0.78 V over codes 16 to 127 |
-| escdrv_dac_array | dac_array | 190.85 um x 125.24 um; 5.67 pF of extracted wiring; every group's centroid on the array centre but AF0 and BF0 (2.85 um) and PFIX and P0 (1.43 um) |
+| escdrv_dac | dac | 2.06 uA at code 16 (2.01 uA slow, 2.13 uA fast); ITAIL diode 0.49 to 0.78 V over codes 16 to 127 (CI run, section 7) |
+| escdrv_dac_array | dac_array | 205.60 um x 229.24 um; every group's centroid on the array centre but AF0 and BF0 (2.85 um) and PFIX and P0 (2.70 um), from layout/escdrv_dac_array.py |
 
 ## 7 Run time
 
-The table below gives the CPU time of one run and the runs of each bench in one whole
-`signoff run` of both configurations, faults included. The dac and refbuf times are lone
-ngspice runs on an idle machine (/usr/bin/time, with signoff's start-up file); the others
-are the wall times of runs in the CI run above, eight sharing the 8 cores, so they are upper
-bounds. Netlisting and extraction are left out.
+The table below gives the CPU time (user and system) of one run of each bench and its runs in
+one whole `signoff run` of both configurations, faults included. Each run was copied from the
+CI run's folders and run again alone under the same start-up file, six at a time on the
+8-core machine for top and start-up and one at a time for the rest, on 20 December 2026. Where
+a bench has samples, the worst of its nominal run and two samples is taken for all its runs.
+Netlisting, extraction, DRC and LVS are left out; `.ci/run` prints the CPU time of everything
+it ran.
 
-| bench | CPU of one run | runs | product |
+| bench | CPU of one run, tt / slow / fast | runs | product |
 |---|---|---|---|
-| dac | 28 s tt, 67 s slow, 42 s fast | 3 x 31 | 71 min |
-| top | 10.6 / 13.3 min tt, 9.1 / 14.1 min slow, 7.0 / 11.8 min fast (Q 5 / Q 100) | 6 | 66 min |
-| startup | 4.7 to 5.2 min | 6 | 30 min |
-| dac_array | 9 s | 3 x 30 + 3 + 3 (fault) | 14 min |
-| wcmp_window | 8 s | 3 x 30 | 12 min |
-| refbuf | 74 s | 3 + 3 (fault) | 7 min |
-| cmloop | 90 s | 3 | 5 min |
-| wcmp_loop | 8 s | 3 | 0.4 min |
-| total | | | about 205 min |
+| top | Q 5: 390 / 306 / 274 s; Q 100: 490 / 526 / 474 s | 6 | 41.0 min |
+| startup | Q 5: 166 / 176 / 136 s; Q 100: 183 / 179 / 162 s | 6 | 16.7 min |
+| wcmp_window | 8.4 / 8.9 / 9.8 s | 3 x 30 | 13.5 min |
+| dac | 6.0 / 11.1 / 3.5 s | 3 x 31 | 10.8 min |
+| refbuf | 23.2 / 31.2 / 21.9 s | 3 + 3 (fault) | 2.5 min |
+| cmloop | 27.5 / 43.7 / 35.3 s | 3 | 1.8 min |
+| dac_array | 0.8 s at most | 3 x 31 + 3 (fault) | 1.3 min |
+| wcmp_loop | 6.2 / 6.0 / 7.1 s | 3 | 0.3 min |
+| total | | | 88 min |
 
-The total misses the bound of 180 CPU minutes, so on a machine with 2 cores CI would take
-close to its 120-minute limit. The dac runs at slow need gmin stepping at codes 96 to 127,
-and the top runs spend about 4 minutes each on the window trim and the start calibration.
-The CI wall time on 8 cores was 40 minutes (`.ci/run` on a clean clone, 227 CPU minutes in
-all, with the crossed corners running beside it for its first 20 minutes).
+The dac times are lone runs of the nominal decks after the bench gained its `.nodeset`
+guesses (failure note 33), which the CI run below also ran. The total is within the bound
+of 180 CPU minutes. Before the dac bench had its guesses and every bench simulated the
+merged extraction of the array, the same table came to about 205 minutes (failure notes 33
+and 34). CI_TIMES
 
 The top and start-up benches set `xtrtol=7`, because ngspice otherwise forces trtol to 1 for
 XSPICE parts and triples the time points of the tank.
