@@ -155,7 +155,8 @@ named bench at the named corner.
      - The dac bench loads each output with the driver's input diode alone and guesses
        its bias nodes; refbuf and cmloop drop their extra operating point; every bench
        simulates the merged extraction of the array (D5, D6).
-     - README run-time table; ``.ci/run`` prints the CPU time of the whole run.
+     - README run-time table (88 CPU minutes of bench runs); ``.ci/run`` at commit
+       f3a7191 counted 86 CPU minutes in all and took 795 s on 8 cores.
    * - R14
      - serious
      - 158 pF across the coil makes the common-mode loop unstable at slow.

@@ -57,7 +57,7 @@ ESD and board.
 
 The table below gives every row at tt, slow and fast, with the worst of 30 mismatch samples
 where the row has them. Every figure comes from the `signoff run` of `.ci/run` on a clean
-clone on 20 December 2026 (section 7), on the schematic of every block but the DAC unit
+clone on 20 December 2026 at commit f3a7191 (section 7), on the schematic of every block but the DAC unit
 array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V and 27 C,
 "slow" ss at 1.62 V and -40 C with high resistors and capacitors, "fast" ff at 1.98 V and
 125 C with low ones.
@@ -86,9 +86,8 @@ array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V an
 
 The rows function, supply_current, startup, cmloop and window_margin hold the DAC array too,
 so their figures are also on the extracted array. The figure below shows the Q 5 run at tt
-(`.ci/run` of 20 December 2026 at commit 0deb69c, whose escdrv configuration ran the same
-circuits and benches as the run in section 7): the tank envelope and the code, which falls
-from the start code 124 to 122 and holds there.
+from the same CI run: the tank envelope and the code, which falls from the start code 124
+to 122 and holds there.
 
 ![Regulation at Q 5, tt](doc/regulation_tt_q5.png)
 
@@ -199,7 +198,9 @@ The dac times are lone runs of the nominal decks after the bench gained its `.no
 guesses (failure note 33), which the CI run below also ran. The total is within the bound
 of 180 CPU minutes. Before the dac bench had its guesses and every bench simulated the
 merged extraction of the array, the same table came to about 205 minutes (failure notes 33
-and 34). CI_TIMES
+and 34). The last whole CI run (`.ci/run` on a clean clone beside a copy of ../shared,
+with an empty HOME, at commit f3a7191 on 20 December 2026) took 795 s on 8 cores, and its
+own count of CPU time, everything included, was 84.4 min user and 1.6 min system.
 
 The top and start-up benches set `xtrtol=7`, because ngspice otherwise forces trtol to 1 for
 XSPICE parts and triples the time points of the tank.
