@@ -58,7 +58,8 @@ PMOS_COLUMNS, PMOS_ROWS = 47, 11
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"
 TERMINALS = {NFET: ("VGN", "VSS", "VSS"), PFET: ("VGP", "VDD", "VDD")}
 STACK = {NFET: 2, PFET: 1}
-GATE_GAP = 0.42      # diff between the gates of a stacked unit, contacted only in dummies
+GATE_GAP = 0.42      # diff between the gates of a stacked unit, contacted only in dummies,
+                     # as GATE_GAP in scripts/gen_dac_array.py gives its junctions
 
 
 def read_schematic(path):
@@ -81,7 +82,7 @@ def read_schematic(path):
                 TERMINALS[model][0::2] != (gate, body):
             raise SystemExit(f"{path}: this layout can't draw {words[0]}")
         devices.append((words[0], drain, source, model))
-    above = {source: (name, drain) for name, drain, source, model in devices if source != TERMINALS[model][1]}
+    above = {source: drain for _, drain, source, model in devices if source != TERMINALS[model][1]}
     if len(above) != sum(source != TERMINALS[model][1] for _, _, source, model in devices):
         raise SystemExit(f"{path}: two devices share an inner stack node")
     counts = defaultdict(Counter)
@@ -90,7 +91,7 @@ def read_schematic(path):
             continue
         depth, net = 1, drain
         while net in above:
-            depth, net = depth + 1, above[net][1]
+            depth, net = depth + 1, above[net]
         if depth != STACK[model]:
             raise SystemExit(f"{path}: {name} is in a stack of {depth}, not {STACK[model]}")
         counts[model][net] += 1

@@ -18,7 +18,7 @@ from pathlib import Path
 PRESCALE_W, PRESCALE_L, PRESCALE_STACK = 4.0, 20.0, 2
 ARRAY_W, ARRAY_L = 2.0, 16.0
 DIFFUSION = 0.29
-GATE_GAP = 0.42
+GATE_GAP = 0.42      # the strip between stacked gates, as drawn by layout/escdrv_dac_array.py
 
 # prescaler groups: name, units
 PRESCALE_GROUPS = [("PFIX", 1), ("P0", 1), ("P1", 2), ("P2", 4)]
