@@ -14,7 +14,7 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
-.PHONY: all rtl layout array-netlist layout-png crossed test pytest array-check logic-start signoff demo clean $(BENCHES)
+.PHONY: all rtl layout array-netlist layout-png crossed test pytest array-check logic signoff demo clean $(BENCHES)
 
 all: rtl layout
 
@@ -60,6 +60,17 @@ top: rtl layout
 	$(SIM) top --corner $(CORNER)
 
 # ---------------------------------------------------------------------------
+# Logic testbenches in Icarus
+# ---------------------------------------------------------------------------
+# The same command as the signoff bench logic, with its own run folder.
+logic:
+	mkdir -p build/logic
+	$(PYTHON) scripts/logic_bench.py --out build/logic > build/logic/figures.txt
+	cat build/logic/figures.txt
+	grep -qx "failures = 0" build/logic/figures.txt
+	grep -qx "unknown_outputs = 0" build/logic/figures.txt
+
+# ---------------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
 # ---------------------------------------------------------------------------
 CROSSED  := ss_hot,ff_low_hot,ff_cold,ss_rc_low,ff_rc_high
@@ -88,7 +99,7 @@ demo: rtl layout
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: layout pytest array-check logic-start signoff
+test: layout pytest array-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -96,14 +107,6 @@ pytest:
 array-check:
 	$(PYTHON) scripts/gen_dac_array.py build/array-check >/dev/null
 	cmp build/array-check/circuits/escdrv_dac_array.sp circuits/escdrv_dac_array.sp
-
-logic-start: build/rtl/start_tb.vvp
-	vvp -n $< | tee build/rtl/start.log
-	grep -q "^start_failures = 0$$" build/rtl/start.log
-
-build/rtl/start_tb.vvp: rtl/escdrv_ctrl.sv tb/escdrv_ctrl_start_tb.sv
-	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $^
 
 signoff: rtl layout
 	@status=0; for config in signoff/*.toml; do \

@@ -27,7 +27,9 @@ means the covering run is not built yet or has no figure of its own.
        and updates every 50 CLK cycles, so a decision uses a sample two to three
        cycles old.
      - top bench: held updates at Q 5 and Q 100 (tt: code 122 held at Q 5 with 2.65 % error, code 52 held at Q 100 with 0.70 %). The logic bench
-       and the model's hunting row are not built yet.
+       locks a behavioural tank with the envelope and detector lags at Q 5, 20 and 100
+       from codes 127 and 16, and sees no code change in the 50 updates after lock. The
+       model's hunting row is not built yet.
    * - R2
      - fatal
      - Trimming the regulated amplitude ties over several TRIM codes, and the
@@ -102,8 +104,9 @@ means the covering run is not built yet or has no figure of its own.
        never loaded.
      - A run flag, cleared by reset and by EN low, selects START until the first
        edge that sees a synchronised EN, which loads START.
-     - ``tb/escdrv_ctrl_start_tb.sv`` (``make logic-start``) runs both
-       sequences: 0 failures.
+     - logic bench (``tb/escdrv_ctrl_tb.sv``, row logic_bench) runs both sequences
+       and the reload of START with EN low: 0 failures (``signoff sim`` of the bench
+       logic at tt).
 
 2 Findings after the first whole circuit
 ========================================

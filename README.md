@@ -117,8 +117,12 @@ D7 of the design review).
 The crossed corners (ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, ff at 1.98 V and -40 C,
 and ss and ff with their passives at the opposite extreme) are run by `make crossed` and
 recorded in doc/crossed_corners.rst. The model rows (amplitude, agreement, hunting), the
-logic testbench and flow rows, the model's planted fault and the datasheet are not built
-yet.
+logic's flow rows, the model's planted fault and the datasheet are not built yet.
+
+The logic rows were not part of that CI run. A `signoff sim` of the bench logic met both,
+with 0 failures in the self-checking testbench and 0 unknown outputs after reset, and the
+planted fault of a code that wraps from 127 to 0 gave 8256 failures when its patch was
+applied to a copy of the project with `patch -p1` and the bench run there, outside signoff.
 
 ## 4 Use
 
@@ -141,7 +145,8 @@ the plot was written.
 `make det_char`, `make wcmp_loop` and `make wcmp_window` run one bench at one corner
 (`CORNER=tt` by default). `make layout` draws the array into build/layout and writes its
 merged extraction there (`make array-netlist` alone does the latter), and `make crossed`
-runs the block benches at the crossed corners.
+runs the block benches at the crossed corners. `make logic` runs the logic's self-checking
+testbench and reset test in Icarus, the same command as the bench logic of signoff.
 
 ## 5 Tools
 
@@ -149,7 +154,7 @@ runs the block benches at the crossed corners.
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench |
-| Icarus Verilog | the logic in d_cosim and the start-sequence testbench |
+| Icarus Verilog | the logic in d_cosim, its self-checking testbench and its reset test |
 | sky130A PDK | device models, resistors and MIM capacitors |
 | Python 3 with NumPy and pytest | command benches, measurements and their tests |
 | matplotlib | the demo plot and the layout picture only |
@@ -201,6 +206,10 @@ merged extraction of the array, the same table came to about 205 minutes (failur
 and 34). The last whole CI run (`.ci/run` on a clean clone beside a copy of ../shared,
 with an empty HOME, at commit f3a7191 on 20 December 2026) took 795 s on 8 cores, and its
 own count of CPU time, everything included, was 84.4 min user and 1.6 min system.
+
+The logic bench is not in the table. One `signoff sim` of it took 8.1 s of user and 0.2 s
+of system CPU time, and a whole `signoff run` runs it twice (once more for its planted
+fault).
 
 The top and start-up benches set `xtrtol=7`, because ngspice otherwise forces trtol to 1 for
 XSPICE parts and triples the time points of the tank.
