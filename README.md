@@ -207,9 +207,9 @@ and 34). The last whole CI run (`.ci/run` on a clean clone beside a copy of ../s
 with an empty HOME, at commit f3a7191 on 20 December 2026) took 795 s on 8 cores, and its
 own count of CPU time, everything included, was 84.4 min user and 1.6 min system.
 
-The logic bench is not in the table. One `signoff sim` of it took 8.1 s of user and 0.2 s
-of system CPU time, and a whole `signoff run` runs it twice (once more for its planted
-fault).
+The logic bench is not in the table. Four runs of `signoff sim` of it took 8 to 20 s of user
+CPU time each (under 0.3 s of system time) on a machine busy with other simulations, and a
+whole `signoff run` runs it twice (once more for its planted fault).
 
 The top and start-up benches set `xtrtol=7`, because ngspice otherwise forces trtol to 1 for
 XSPICE parts and triples the time points of the tank.
