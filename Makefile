@@ -14,7 +14,7 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
-.PHONY: all rtl layout array-netlist layout-png crossed test pytest array-check logic-start signoff demo clean $(BENCHES)
+.PHONY: all rtl layout array-netlist layout-png crossed flow test pytest array-check logic-start signoff demo clean $(BENCHES)
 
 all: rtl layout
 
@@ -67,6 +67,12 @@ CROSSED  := ss_hot,ff_low_hot,ff_cold,ss_rc_low,ff_rc_high
 crossed: rtl layout
 	$(SIGNOFF) sim crossed/escdrv_crossed.toml dac refbuf cmloop gmdrv_char det_char wcmp_loop \
 	  --corner $(CROSSED) --samples 0 --out build/crossed -j 4
+
+# ---------------------------------------------------------------------------
+# Logic through the OpenROAD flow
+# ---------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run_flow.py --out build/flow
 
 # ---------------------------------------------------------------------------
 # Demonstration at Q 20
