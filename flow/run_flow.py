@@ -20,7 +20,6 @@ CORNERS = ("slow", "fast")
 DEFAULT_FLOW_HOME = "/opt/orfs/flow"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 LIBERTY_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-NUM_CORES = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -195,8 +194,9 @@ def main():
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
 
+    # One core: two save a minute of wall time but cost 10 % more CPU time.
     make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
-            f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
+            f"WORK_HOME={work}", "NUM_CORES=1"]
     libraries = corner_libraries(make, env, work)
 
     # Make runs in the work folder because OpenRCX leaves its totals in the
