@@ -16,11 +16,12 @@ class MeasureError(ValueError):
 # ---------------------------------------------------------------------------
 # Input
 # ---------------------------------------------------------------------------
-def read_wrdata(path, names):
-    """Read an ngspice wrdata table into {name: array}, with 'time' first.
+def read_wrdata(path, names, scale="time", increasing=True):
+    """Read an ngspice wrdata table into {name: array}, with the scale first.
 
     wrdata writes a scale column before every vector, so a row of n vectors
-    holds 2 n numbers.
+    holds 2 n numbers. A nested dc sweep restarts its scale, so increasing
+    is then turned off.
     """
     path = Path(path)
     if not path.is_file():
@@ -39,12 +40,12 @@ def read_wrdata(path, names):
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two rows")
     table = np.array(rows)
-    result = {"time": table[:, 0]}
+    result = {scale: table[:, 0]}
     for index, name in enumerate(names):
         result[name] = table[:, 2 * index + 1]
     # ngspice repeats a time point at some breakpoints; time must not go back.
-    if np.any(np.diff(result["time"]) < 0):
-        raise MeasureError(f"{path}: time goes back")
+    if increasing and np.any(np.diff(result[scale]) < 0):
+        raise MeasureError(f"{path}: {scale} goes back")
     return result
 
 

@@ -17,11 +17,12 @@ import sys
 import time as clock
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(ROOT))
 
 import escdrv_measure as measure  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
+from model.dac import code_bits, table_units  # noqa: E402
 
 # ---------------------------------------------------------------------------
 # Bench constants
@@ -267,28 +268,6 @@ def choose_trim(workdir, vdet_target, vref):
     thresholds.update(window_thresholds(workdir, vdet_target, vref, nearby))
     trim = min(nearby, key=lambda code: abs(centre(thresholds[code]) - vdet_target))
     return trim, thresholds[trim]
-
-
-# ---------------------------------------------------------------------------
-# Coding table
-# ---------------------------------------------------------------------------
-def code_bits(code):
-    """D<2:0>, E<3:0> and F<6:0> of a code by the coding table, LSB first."""
-    segment, offset = code >> 4, code & 15
-    d = [0, 0, 1, 1, 3, 3, 7, 7][segment]
-    e = [0, 1, 1, 3, 3, 7, 7, 15][segment]
-    f = offset << [0, 0, 0, 1, 1, 2, 2, 3][segment]
-    return [(d >> k) & 1 for k in range(3)] + [(e >> k) & 1 for k in range(4)] + \
-        [(f >> k) & 1 for k in range(7)]
-
-
-def table_units(code):
-    """Unit currents of a code: (1 + D) (F + 16 (E0 + E1 + 2 E2 + 4 E3))."""
-    bits = code_bits(code)
-    d = bits[0] + 2 * bits[1] + 4 * bits[2]
-    e = bits[3] + bits[4] + 2 * bits[5] + 4 * bits[6]
-    f = sum(bit << k for k, bit in enumerate(bits[7:]))
-    return (1 + d) * (f + 16 * e)
 
 
 # ---------------------------------------------------------------------------
