@@ -15,6 +15,7 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
 .PHONY: all rtl layout array-netlist layout-png crossed test pytest array-check logic-start signoff demo clean $(BENCHES)
+.PHONY: sweeps sweep-q sweep-temp plots plot-dac plot-startup plot-supply
 
 all: rtl layout
 
@@ -84,6 +85,37 @@ demo: rtl layout
 	  tail -F -s 5 --pid=$$! $(DEMO)/command.log 2>/dev/null | grep --line-buffered '^\[' ; \
 	  wait
 	$(PYTHON) scripts/plot_demo.py $(DEMO) build/demo.png
+
+# ---------------------------------------------------------------------------
+# Whole-circuit sweeps on transistors, outside CI
+# ---------------------------------------------------------------------------
+# One signoff command a run, so that each run has its own folder and CPU
+# time (make -j 3 runs three at once). signoff judges the Q 100 rows at
+# every Q, so its verdict is ignored here, and sweep_table.py fails on a
+# run that is missing or did not finish. A run's .time file marks it as
+# done, so remove build/sweeps to run them again.
+SWEEP_DIR  := build/sweeps
+SWEEP_Q    := q5_t27 q10_t27 q20_t27 q50_t27 q100_t27
+SWEEP_TEMP := q5_t-40 q100_t-40 q5_t125 q100_t125
+SWEEP_TIME := /usr/bin/time -f "cpu_s = %U %S"
+
+sweep_q    = $(patsubst q%,%,$(word 1,$(subst _, ,$(1))))
+sweep_temp = $(patsubst t%,%,$(word 2,$(subst _, ,$(1))))
+
+$(SWEEP_DIR)/%.time: | $(VVP) $(REDUCED)
+	@mkdir -p $(SWEEP_DIR)
+	@echo "sweep: top at tt, Q $(call sweep_q,$*), $(call sweep_temp,$*) C, in $(SWEEP_DIR)/$*"
+	-@$(SWEEP_TIME) -o $@ $(SIM) top --corner tt --at q=$(call sweep_q,$*) \
+	  --at temp=$(call sweep_temp,$*) --out $(SWEEP_DIR)/$* -j 1 > $(SWEEP_DIR)/$*.log 2>&1
+
+sweep-q: $(SWEEP_Q:%=$(SWEEP_DIR)/%.time)
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_Q)
+
+sweep-temp: $(SWEEP_TEMP:%=$(SWEEP_DIR)/%.time)
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_TEMP)
+
+sweeps: $(SWEEP_Q:%=$(SWEEP_DIR)/%.time) $(SWEEP_TEMP:%=$(SWEEP_DIR)/%.time)
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_Q) $(SWEEP_TEMP) --csv $(SWEEP_DIR)/sweeps.csv
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
