@@ -76,6 +76,8 @@ set num_threads=1
 dc VCODE 16 127 1
 let ia = i(VMA)
 let ib = i(VMB)
+* per-code currents for the datasheet plot, in the run folder
+wrdata dac_codes.dat ia ib
 let n = length(ia)
 let stepa = 100 * (ia[1,n-1] / ia[0,n-2] - 1)
 let stepb = 100 * (ib[1,n-1] / ib[0,n-2] - 1)
