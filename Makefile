@@ -15,7 +15,7 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
 .PHONY: all rtl layout array-netlist layout-png crossed test pytest array-check logic-start signoff demo clean $(BENCHES)
-.PHONY: sweeps sweep-q sweep-temp plots plot-dac plot-startup plot-supply
+.PHONY: sweeps sweep-q sweep-temp plots
 
 all: rtl layout
 
@@ -116,6 +116,29 @@ sweep-temp: $(SWEEP_TEMP:%=$(SWEEP_DIR)/%.time)
 
 sweeps: $(SWEEP_Q:%=$(SWEEP_DIR)/%.time) $(SWEEP_TEMP:%=$(SWEEP_DIR)/%.time)
 	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_Q) $(SWEEP_TEMP) --csv $(SWEEP_DIR)/sweeps.csv
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+# The dac and startup runs are kept in build/plots; remove it to run them
+# again. The supply plot reads the sweep runs above, so make sweeps comes
+# first. signoff's verdict is ignored, because the plot scripts read every
+# run's own file and fail on one that is missing or garbled.
+PLOT_DIR  := build/plots
+PLOT_JOBS ?= 3
+
+$(PLOT_DIR)/dac.log: | $(VVP) $(REDUCED)
+	@mkdir -p $(PLOT_DIR)
+	-$(SIM) dac --corner tt,slow,fast --samples 30 --out $(PLOT_DIR)/dac -j $(PLOT_JOBS) > $@ 2>&1
+
+$(PLOT_DIR)/startup.log: | $(VVP) $(REDUCED)
+	@mkdir -p $(PLOT_DIR)
+	-$(SIM) startup --corner tt --at q=5,100 --out $(PLOT_DIR)/startup -j $(PLOT_JOBS) > $@ 2>&1
+
+plots: $(PLOT_DIR)/dac.log $(PLOT_DIR)/startup.log
+	$(PYTHON) scripts/plot_dac_steps.py $(PLOT_DIR)/dac/spec/dac doc/dac_steps.png
+	$(PYTHON) scripts/plot_startup.py $(PLOT_DIR)/startup/spec/startup doc/startup_tt.png
+	$(PYTHON) scripts/plot_supply.py $(SWEEP_DIR) doc/supply_current_tt.png $(SWEEP_Q) $(SWEEP_TEMP)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

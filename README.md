@@ -137,6 +137,13 @@ make test     # every test, then signoff run on every configuration in signoff/
 `make demo` shows the bench's progress while it runs and exits 0 only if the bench finished and
 the plot was written.
 
+`make -j 3 sweeps` runs the top bench at tt for Q 5, 10, 20, 50 and 100 at 27 C and for Q 5 and
+100 at -40 C and 125 C, one signoff command a run, and prints their figures with
+`scripts/sweep_table.py` (doc/transistor_sweeps.rst). `make plots` runs the dac bench with 30
+samples at tt, slow and fast and the startup bench at Q 5 and 100, and draws the DAC step,
+start-up and supply current plots in doc/ from those runs and the sweep runs. Both stay outside
+CI, and the sweeps take about an hour of CPU time.
+
 `make dac`, `make startup`, `make refbuf`, `make cmloop`, `make top`, `make gmdrv_char`,
 `make det_char`, `make wcmp_loop` and `make wcmp_window` run one bench at one corner
 (`CORNER=tt` by default). `make layout` draws the array into build/layout and writes its
@@ -152,7 +159,8 @@ runs the block benches at the crossed corners.
 | Icarus Verilog | the logic in d_cosim and the start-sequence testbench |
 | sky130A PDK | device models, resistors and MIM capacitors |
 | Python 3 with NumPy and pytest | command benches, measurements and their tests |
-| matplotlib | the demo plot and the layout picture only |
+| matplotlib | the demo plot, the layout picture and the datasheet plots |
+| GNU time | CPU time of each sweep run |
 | KLayout (Python module) | draws the DAC unit array |
 | Magic and Netgen | extraction and LVS of the array, run by signoff |
 
