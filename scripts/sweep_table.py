@@ -133,7 +133,7 @@ def collect(sweep, name):
         row["status"] = str(error)
         return row
     row.update(figures)
-    missing = [name for name in NUMBERS + ["code_sequence"] if name not in figures]
+    missing = [figure for figure in NUMBERS + ["code_sequence"] if figure not in figures]
     if not missing:
         row["status"] = "finished"
     elif "idd_ua" not in figures:
