@@ -15,6 +15,7 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
 .PHONY: all rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
+.PHONY: sweeps sweep-q sweep-temp plots
 
 all: rtl layout
 
@@ -101,6 +102,60 @@ demo: rtl layout
 	  tail -F -s 5 --pid=$$! $(DEMO)/command.log 2>/dev/null | grep --line-buffered '^\[' ; \
 	  wait
 	$(PYTHON) scripts/plot_demo.py $(DEMO) build/demo.png
+
+# ---------------------------------------------------------------------------
+# Whole-circuit sweeps on transistors, outside CI
+# ---------------------------------------------------------------------------
+# One signoff command a run, so that each run has its own folder and CPU
+# time (make -j 3 runs three at once). signoff judges the Q 100 rows at
+# every Q, so its verdict is ignored here, and sweep_table.py fails on a
+# run that is missing or did not finish. A run's .time file marks it as
+# done, so remove build/sweeps to run them again.
+SWEEP_DIR  := build/sweeps
+SWEEP_Q    := q5_t27 q10_t27 q20_t27 q50_t27 q100_t27
+SWEEP_TEMP := q5_t-40 q100_t-40 q5_t125 q100_t125
+SWEEP_TIME := /usr/bin/time -f "cpu_s = %U %S"
+
+sweep_q    = $(patsubst q%,%,$(word 1,$(subst _, ,$(1))))
+sweep_temp = $(patsubst t%,%,$(word 2,$(subst _, ,$(1))))
+
+$(SWEEP_DIR)/%.time: | $(VVP) $(REDUCED)
+	@mkdir -p $(SWEEP_DIR)
+	@echo "sweep: top at tt, Q $(call sweep_q,$*), $(call sweep_temp,$*) C, in $(SWEEP_DIR)/$*"
+	-@$(SWEEP_TIME) -o $@ $(SIM) top --corner tt --at q=$(call sweep_q,$*) \
+	  --at temp=$(call sweep_temp,$*) --out $(SWEEP_DIR)/$* -j 1 > $(SWEEP_DIR)/$*.log 2>&1
+
+sweep-q: $(SWEEP_Q:%=$(SWEEP_DIR)/%.time)
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_Q)
+
+sweep-temp: $(SWEEP_TEMP:%=$(SWEEP_DIR)/%.time)
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_TEMP)
+
+sweeps: $(SWEEP_Q:%=$(SWEEP_DIR)/%.time) $(SWEEP_TEMP:%=$(SWEEP_DIR)/%.time)
+	$(PYTHON) scripts/sweep_table.py $(SWEEP_DIR) $(SWEEP_Q) $(SWEEP_TEMP) --csv $(SWEEP_DIR)/sweeps.csv
+
+# ---------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ---------------------------------------------------------------------------
+# The dac and startup runs are kept in build/plots; remove it to run them
+# again. The supply plot reads the sweep runs above, so make sweeps comes
+# first. signoff's verdict is ignored, because the plot scripts read every
+# run's own file and fail on one that is missing or garbled.
+PLOT_DIR  := build/plots
+PLOT_JOBS ?= 3
+
+$(PLOT_DIR)/dac.log: | $(VVP) $(REDUCED)
+	@mkdir -p $(PLOT_DIR)
+	-$(SIM) dac --corner tt,slow,fast --samples 30 --out $(PLOT_DIR)/dac -j $(PLOT_JOBS) > $@ 2>&1
+
+$(PLOT_DIR)/startup.log: | $(VVP) $(REDUCED)
+	@mkdir -p $(PLOT_DIR)
+	-$(SIM) startup --corner tt --at q=5,100 --out $(PLOT_DIR)/startup -j $(PLOT_JOBS) > $@ 2>&1
+
+plots: $(PLOT_DIR)/dac.log $(PLOT_DIR)/startup.log
+	$(PYTHON) scripts/plot_dac_steps.py $(PLOT_DIR)/dac/spec/dac doc/dac_steps.png
+	$(PYTHON) scripts/plot_startup.py $(PLOT_DIR)/startup/spec/startup doc/startup_tt.png
+	$(PYTHON) scripts/plot_supply.py $(SWEEP_DIR) doc/supply_current_tt.png $(SWEEP_Q) $(SWEEP_TEMP)
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
