@@ -33,7 +33,8 @@ SLICE_WORDS = (((1, 2), 0b0001), ((3, 4), 0b0011), ((5, 6), 0b0111), ((7,), 0b11
 DRIVE_HZ = 4e6
 DYNAMIC_POINTS = 3
 DYNAMIC_HOLD_S = 0.75e-6
-DYNAMIC_WINDOW_S = 0.5e-6
+DYNAMIC_SETTLE_S = 1.5e-6   # more for the first hold after the slices switch
+DYNAMIC_SETTLED = 0.01      # the last two cycles of a hold agree this well
 DETECTOR_VPP = (1.2, 1.0, 1.4)
 DETECTOR_HOLD_S = 20e-6
 DETECTOR_SETTLED_S = 16e-6   # the mean is taken over the last 4 us of a hold
@@ -157,54 +158,60 @@ def driver_dynamic(workdir, configurations):
     """In-phase fundamental of the drivers' current at 4 MHz and the target amplitude.
 
     The tank voltage is a 4 MHz sine of TARGET_VPP; the tail current and the
-    slice word step through DYNAMIC_POINTS currents of each configuration,
-    each held for DYNAMIC_HOLD_S. The in-phase and quadrature parts are taken
-    over the last DYNAMIC_WINDOW_S of each hold.
+    slice word step through DYNAMIC_POINTS currents of each configuration.
+    Newly switched slices settle slowly at slow and -40 C, so the first hold
+    of each configuration is longer. The in-phase part is taken over the last
+    cycle of each hold, and must agree with the cycle before it, or the hold
+    had not settled; the quadrature part is the mean of both.
     """
     steps = []
     for _, word, low, high in configurations:
-        for current in np.linspace(low, high, DYNAMIC_POINTS):
-            steps.append((word, current))
+        for index, current in enumerate(np.linspace(low, high, DYNAMIC_POINTS)):
+            steps.append((word, current, DYNAMIC_HOLD_S + (DYNAMIC_SETTLE_S if index == 0 else 0)))
+    ends = np.cumsum([hold for _, _, hold in steps])
 
     def pwl(values):
         pairs = []
         for index, value in enumerate(values):
-            start = index * DYNAMIC_HOLD_S
-            pairs += [f"{start + (2e-9 if index else 0):.9g} {value:.6g}",
-                      f"{start + DYNAMIC_HOLD_S:.9g} {value:.6g}"]
+            start = ends[index - 1] if index else 0.0
+            pairs += [f"{start + (2e-9 if index else 0):.9g} {value:.6g}", f"{ends[index]:.9g} {value:.6g}"]
         return f"pwl({' '.join(pairs)})"
-    stop = len(steps) * DYNAMIC_HOLD_S
-    lines = driver_lines()
-    lines = [line for line in lines if not line.startswith(("VE", "ITAIL"))]
-    lines += ["ITAIL vdd ita_src " + pwl([current for _, current in steps])]
+
+    lines = [line for line in driver_lines() if not line.startswith(("VE", "ITAIL"))]
+    lines += ["ITAIL vdd ita_src " + pwl([current for _, current, _ in steps])]
     lines += [f"BE{bit} e{bit} 0 V = {{vdd}} * v(eword{bit})" for bit in range(4)]
-    lines += [f"VW{bit} eword{bit} 0 " + pwl([(word >> bit) & 1 for word, _ in steps]) for bit in range(4)]
+    lines += [f"VW{bit} eword{bit} 0 " + pwl([(word >> bit) & 1 for word, _, _ in steps]) for bit in range(4)]
     deck = bench.deck_head("drivers at 4 MHz", workdir) + lines + [
         f"VX x 0 dc 0 sin(0 {TARGET_VPP / 4} {DRIVE_HZ:g})",
         ".control",
         "set num_threads=1",
         "save v(x) i(VI1) i(VI2)",
         "option reltol=2e-3",
-        f"tran 2.5n {stop:.9g} 0 2.5n",
+        f"tran 2.5n {ends[-1]:.9g} 0 2.5n",
         "let drive = (i(VI2) - i(VI1)) / 2",
         f"let inphase = drive * sin(2 * pi * {DRIVE_HZ:g} * time)",
         f"let quadrature = drive * cos(2 * pi * {DRIVE_HZ:g} * time)",
     ]
-    for index in range(len(steps)):
-        end = (index + 1) * DYNAMIC_HOLD_S
-        deck += [f"meas tran inphase{index} avg inphase from={end - DYNAMIC_WINDOW_S:.9g} to={end:.9g}",
-                 f"meas tran quadrature{index} avg quadrature from={end - DYNAMIC_WINDOW_S:.9g} to={end:.9g}",
-                 f'echo "dynamic {index} $&inphase{index} $&quadrature{index}"']
+    cycle = 1 / DRIVE_HZ
+    for index, end in enumerate(ends):
+        deck += [f"meas tran early{index} avg inphase from={end - 2 * cycle:.9g} to={end - cycle:.9g}",
+                 f"meas tran late{index} avg inphase from={end - cycle:.9g} to={end:.9g}",
+                 f"meas tran quadrature{index} avg quadrature from={end - 2 * cycle:.9g} to={end:.9g}",
+                 f'echo "dynamic {index} $&early{index} $&late{index} $&quadrature{index}"']
     deck += [".endc", ".end", ""]
-    text = bench.run_ngspice("\n".join(deck), workdir, "driver_dynamic", stop)
+    text = bench.run_ngspice("\n".join(deck), workdir, "driver_dynamic", ends[-1])
     results = {}
     for line in text.splitlines():
         fields = line.split()
-        if len(fields) == 4 and fields[0] == "dynamic":
-            results[int(fields[1])] = (2 * float(fields[2]), 2 * float(fields[3]))
+        if len(fields) == 5 and fields[0] == "dynamic":
+            early, late, quadrature = (2 * float(field) for field in fields[2:])
+            if abs(late / early - 1) > DYNAMIC_SETTLED:
+                raise bench.BenchError(f"the 4 MHz driver run had not settled at hold {fields[1]} "
+                                       f"({1e6 * early:.2f} then {1e6 * late:.2f} uA)")
+            results[int(fields[1])] = (late, quadrature)
     if sorted(results) != list(range(len(steps))):
         raise bench.BenchError(f"the 4 MHz driver run measured {len(results)} of {len(steps)} holds")
-    return [(word, current) + results[index] for index, (word, current) in enumerate(steps)]
+    return [(word, current) + results[index] for index, (word, current, _) in enumerate(steps)]
 
 
 def driver_model(dac, static, dynamic, configurations):
