@@ -15,7 +15,7 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
 .PHONY: all rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
-.PHONY: sweeps sweep-q sweep-temp plots
+.PHONY: sweeps sweep-q sweep-temp plots model-lock
 
 all: rtl layout
 
@@ -156,6 +156,23 @@ plots: $(PLOT_DIR)/dac.log $(PLOT_DIR)/startup.log
 	$(PYTHON) scripts/plot_dac_steps.py $(PLOT_DIR)/dac/spec/dac doc/dac_steps.png
 	$(PYTHON) scripts/plot_startup.py $(PLOT_DIR)/startup/spec/startup doc/startup_tt.png
 	$(PYTHON) scripts/plot_supply.py $(SWEEP_DIR) doc/supply_current_tt.png $(SWEEP_Q) $(SWEEP_TEMP)
+
+# ---------------------------------------------------------------------------
+# Loop model at tt, outside CI
+# ---------------------------------------------------------------------------
+# The model bench at tt and its two temperatures, then the lock from code 127
+# at Q 5, 20 and 100 and the held amplitude against Q, from the parameters
+# that each run saved. signoff's verdict is ignored; the report fails on a
+# run without parameters.
+MODEL_DIR := build/model_lock
+MODEL_RUN := $(MODEL_DIR)/spec/model
+
+model-lock: rtl layout
+	rm -rf $(MODEL_DIR)
+	-$(SIM) model --corner tt --out $(MODEL_DIR) -j 3 > $(MODEL_DIR).log 2>&1
+	$(PYTHON) -m model.report lock $(MODEL_RUN)/tt doc/model_lock.png doc/model_lock.rst
+	$(PYTHON) -m model.report amplitude doc/model_amplitude_tt.png \
+	  $(MODEL_RUN)/tt_temp_-40 $(MODEL_RUN)/tt $(MODEL_RUN)/tt_temp_125
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off

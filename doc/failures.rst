@@ -391,3 +391,44 @@ contact sits where a full unit's does; both faults are caught again.
 At the crossed corner ff, 1.98 V, 125 C with high passives the window at TRIM 16 lies
 4.8 % high, and with the filters' lag the upper comparator had not tripped when the
 bench's ramp ended at 1.38 Vpp. The ramp now runs to 1.5 Vpp.
+
+40 Model's drive sweep too slow
+===============================
+
+The first block simulation of the model swept the code and the tank voltage together, in one
+nested dc sweep of the DAC, both drivers and the reference buffer. Every step of the code
+switched DAC groups, Newton failed and gmin stepping followed, and at tt the sweep had not
+finished after nine minutes. The DAC is now swept alone through the dac bench's own circuit
+(3 s), and the drivers are swept against an ideal tail current and an ideal VMID at four
+currents a slice configuration. Each restart of that sweep still needs gmin stepping, so it
+takes about 30 s.
+
+41 Model's detector line not settled
+====================================
+
+The first detector run of the model held each amplitude for 12 us from filter nodes set to
+VDD / 2 + 0.3 V, and the level at 1.2 Vpp was still about 10 mV high when it was read. The
+trim that the model took from it was TRIM 21 at 125 C, against 15 in the top bench, and the
+model held Q 10 at +8.3 %. The trim is now the top bench's own search, and the detector line
+holds each amplitude for 20 us from filter nodes near the settled level.
+
+42 Model 5 % above the transistors at 125 C
+===========================================
+
+With the drivers' describing function taken from their static curve, the model gave 1.198 Vpp
+at code 88 and Q 20 at tt and 125 C, and the whole circuit settled at 1.140 Vpp (5.1 %,
+against a limit of 5 %). A forced 4 MHz tank voltage showed that the drivers' in-phase
+fundamental at that code is 3.4 % below the static one, with a lag of 10 deg; the small-signal
+loss at 4 MHz is only 0.5 %. The model now scales each slice configuration's limit by the
+in-phase fundamental of a 4 MHz run at the target amplitude, against the static curve's at the
+same tail current. The agreement is now 1.0 to 1.4 % at every corner and temperature.
+
+43 Model's 4 MHz run read before the slices settled
+===================================================
+
+At slow and -40 C the 4 MHz run read the first tail current of the nine-slice configuration
+0.75 us after E3 rose, and the in-phase current was still rising (81 uA in the first cycle
+of the window, 146 uA in the second). Its factor of 0.72 made the model's step from code 111
+to 112 -23.8 %, so the loop alternated between the two codes at Q 10 (100 changes per 100
+updates) and the window margin came out at -14.6 %. The first hold after a slice switch is
+now 2.25 us long, and the run fails unless the last two cycles of every hold agree within 1 %.

@@ -169,53 +169,94 @@ those at 27 C.
 4 Loop model at the same points
 ===============================
 
-The loop model has not been run at these points, so its column in the table below is empty.
-Its regulated amplitude error (model.amp_err_pct, after the same trim at 27 C) goes there, beside
-the transistor figure of section 3.
+The loop model was run by ``make model-lock`` on 20 December 2026, before the commit that
+added this section: the model bench at tt and 27 C, -40 C and 125 C, each taking its
+parameters from its own block simulations. The model locks from code 127 (falling) and from
+code 16 (climbing) at each Q; the table gives the model's run in the direction of the
+transistor run, its held code and its error after the same trim. The transistor runs start
+near lock and cover three updates, so their held code is where three updates end, not a
+settled lock.
 
 .. list-table::
    :header-rows: 1
 
    * - Q
      - temperature (C)
+     - transistors, code sequence
      - transistors, held amplitude error (%)
+     - direction
+     - loop model, held code
      - loop model, amplitude error (%)
    * - 5
      - 27
+     - 124 123 122
      - 1.866
-     - not run
+     - falling
+     - 121
+     - +1.27
    * - 10
      - 27
+     - 107 106 105
      - 1.968
-     - not run
+     - falling
+     - 104
+     - -0.33
    * - 20
      - 27
+     - 86 87 88
      - -2.054
-     - not run
+     - climbing
+     - 88
+     - -1.07
    * - 50
      - 27
+     - 66 67
      - -3.839
-     - not run
+     - climbing
+     - 67
+     - -2.55
    * - 100
      - 27
+     - 50 51 52
      - -0.396
-     - not run
+     - climbing
+     - 51
+     - -5.18
    * - 5
      - -40
+     - 124 123 122
      - 2.412
-     - not run
+     - falling
+     - 121
+     - +1.72
    * - 100
      - -40
+     - 50 51
      - -4.283
-     - not run
+     - climbing
+     - 51
+     - -3.04
    * - 5
      - 125
+     - 125 124 123
      - 2.401
-     - not run
+     - falling
+     - 122
+     - +2.50
    * - 100
      - 125
+     - 51 52 53
      - -1.109
-     - not run
+     - climbing
+     - 53
+     - -0.84
+
+The model holds the same code as the transistors at Q 20 and at Q 100 and 125 C, and one code
+lower at Q 5 and 10. Falling at Q 5, the transistors' code 122 held 1.222 Vpp at 27 C where
+the model's code 121 holds 1.215 Vpp, so the model puts the amplitude of a code near Q 5 about
+3 % high, against 1.1 to 1.4 % at the fixed code of its agreement run at Q 20. Climbing at
+Q 100, both end at the window's lower edge: the transistors were below it at code 51 and
+climbed to 52, and the model holds 51 at 1.138 Vpp, just inside the edge.
 
 5 Supply current
 ================

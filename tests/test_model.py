@@ -28,16 +28,6 @@ def hard_driver(scale=1.0):
     return Driver(scale * UNIT_A * UNITS, np.full(CODES.size, 1e-3), np.zeros(CODES.size))
 
 
-def write_table(path, columns):
-    rows = []
-    for index in range(len(columns[0])):
-        fields = []
-        for column in columns[1:]:
-            fields += [f"{columns[0][index]:.9e}", f"{column[index]:.9e}"]
-        rows.append(" ".join(fields))
-    path.write_text("\n".join(rows) + "\n")
-
-
 # ---------------------------------------------------------------------------
 # Tank and driver
 # ---------------------------------------------------------------------------
@@ -251,7 +241,7 @@ def test_final_vpp_of_a_sine(tmp_path):
 
 def test_read_columns_of_a_restarting_sweep(tmp_path):
     path = tmp_path / "sweep.dat"
-    write_table(path, [[0.0, 0.1, 0.0, 0.1], [1.0, 2.0, 3.0, 4.0]])
+    path.write_text("0.0 1.0\n0.1 2.0\n0.0 3.0\n0.1 4.0\n")
     table = measure.read_columns(path, ["value"])
     assert list(table["sweep"]) == [0.0, 0.1, 0.0, 0.1]
     assert list(table["value"]) == [1.0, 2.0, 3.0, 4.0]
