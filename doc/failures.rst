@@ -399,9 +399,9 @@ The first block simulation of the model swept the code and the tank voltage toge
 nested dc sweep of the DAC, both drivers and the reference buffer. Every step of the code
 switched DAC groups, Newton failed and gmin stepping followed, and at tt the sweep had not
 finished after nine minutes. The DAC is now swept alone through the dac bench's own circuit
-(3 s), and the drivers are swept against an ideal tail current and an ideal VMID at four
+(3 s), and the drivers are swept against an ideal tail current and an ideal VMID at three
 currents a slice configuration. Each restart of that sweep still needs gmin stepping, so it
-takes about 30 s.
+takes about 30 s at tt.
 
 41 Model's detector line not settled
 ====================================
@@ -431,4 +431,4 @@ At slow and -40 C the 4 MHz run read the first tail current of the nine-slice co
 of the window, 146 uA in the second). Its factor of 0.72 made the model's step from code 111
 to 112 -23.8 %, so the loop alternated between the two codes at Q 10 (100 changes per 100
 updates) and the window margin came out at -14.6 %. The first hold after a slice switch is
-now 2.25 us long, and the run fails unless the last two cycles of every hold agree within 1 %.
+now 1.75 us long, and the run fails unless the last two cycles of every hold agree within 1 %.

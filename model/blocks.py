@@ -27,13 +27,13 @@ from .measure import read_columns  # noqa: E402
 TARGET_VPP = bench.TARGET_VPP
 PIN_SWING_V = 0.35          # each pin's excursion in the driver sweep
 PIN_STEP_V = 0.05
-TAIL_POINTS = 4
+TAIL_POINTS = 3
 # slice words of segments 1 to 7, by the coding table
 SLICE_WORDS = (((1, 2), 0b0001), ((3, 4), 0b0011), ((5, 6), 0b0111), ((7,), 0b1111))
 DRIVE_HZ = 4e6
 DYNAMIC_POINTS = 3
 DYNAMIC_HOLD_S = 0.75e-6
-DYNAMIC_SETTLE_S = 1.5e-6   # more for the first hold after the slices switch
+DYNAMIC_SETTLE_S = 1.0e-6   # more for the first hold after the slices switch
 DYNAMIC_SETTLED = 0.01      # the last two cycles of a hold agree this well
 DETECTOR_VPP = (1.2, 1.0, 1.4)
 DETECTOR_HOLD_S = 20e-6
