@@ -29,7 +29,9 @@ means the covering run is not built yet or has no figure of its own.
      - top bench: held updates at Q 5 and Q 100 (tt: code 122 held at Q 5 with 2.65 % error, code 52 held at Q 100 with 0.70 %). The logic bench
        locks a behavioural tank with the envelope and detector lags at Q 5, 20 and 100
        from codes 127 and 16, and sees no code change in the 50 updates after lock. The
-       model's hunting row is not built yet.
+       model's hunting row: at most 0.1 code changes per 100 updates in 1000 updates of
+       steady state with seeded detector noise, over Q 5 to 100 at every corner (CI run
+       at commit 1dfe2eb).
    * - R2
      - fatal
      - Trimming the regulated amplitude ties over several TRIM codes, and the
@@ -37,7 +39,9 @@ means the covering run is not built yet or has no figure of its own.
      - The top bench trims the window centre: it feeds the transistor detector a
        1.2 Vpp, 4 MHz input at 27 C and 1.8 V and picks the TRIM whose
        centre is nearest.
-     - top bench: ``trim_code`` and ``trim_centre_err_pct`` (tt: TRIM 16, window centre 0.20 % below the detector signal).
+     - top bench: ``trim_code`` and ``trim_centre_err_pct`` (tt: TRIM 15, window centre 0.075 % below the detector signal, CI run at commit 1dfe2eb).
+       The model bench takes the same trim and locks every Q from code 127 and from
+       code 16: amplitude row at most 6.94 % (slow, -40 C), CI run at commit 1dfe2eb.
    * - R3
      - serious
      - The weak-inversion ceiling I_M / (2 n UT) leaves 2.2 to 3.2 mS at code 127
@@ -74,7 +78,10 @@ means the covering run is not built yet or has no figure of its own.
      - One tail for all slices, so the limit is B I_TAIL whatever the slices.
        Comparator input pairs of 40 um x 10 um.
      - gmdrv_char prints the limit change at codes 48, 80 and 112
-       (gmdrv_char: 5.54 mS at code 127 at tt, 4.54 mS at fast). The wcmp offset run of 30 samples is not built yet.
+       (gmdrv_char: 5.54 mS at code 127 at tt, 4.54 mS at fast). The wcmp_window run of
+       30 samples gives a width error of 0.66, 0.63 and 0.75 % at 3 sigma (tt, slow,
+       fast), and the model's step table, which holds the drivers' 4 MHz factor, gives a
+       largest amplitude step of 6.6 to 7.6 % against a window of 9.0 to 9.2 %.
    * - R8
      - serious
      - Six whole-circuit transients of 400 us take 30 to 100 minutes.
@@ -95,8 +102,9 @@ means the covering run is not built yet or has no figure of its own.
        window, so the loop alternates at every update.
      - The window is 9 % of the target wide, which leaves 7.4 % for the error
        budget.
-     - det_char: window 8.97 % at tt. The row that holds the window above the
-       largest transistor amplitude step at every corner is not built yet.
+     - det_char: window 8.97 % at tt. Row window_margin (transistors, Q 5 and Q 100,
+       every corner): 2.36 % at the least; row model_window_margin (model, every code
+       that locks at Q 5 to 100, tt): 2.24 % (CI run at commit 1dfe2eb).
    * - C2
      - serious
      - With EN rising after reset but before the first CLK edge, or a reset pulse
@@ -158,8 +166,9 @@ named bench at the named corner.
      - The dac bench loads each output with the driver's input diode alone and guesses
        its bias nodes; refbuf and cmloop drop their extra operating point; every bench
        simulates the merged extraction of the array (D5, D6).
-     - README run-time table (88 CPU minutes of bench runs); ``.ci/run`` at commit
-       f3a7191 counted 86 CPU minutes in all and took 795 s on 8 cores.
+     - README run-time table (121 CPU minutes of bench runs with the model, logic and
+       flow); ``.ci/run`` at commit 1dfe2eb counted 115 CPU minutes in all and took
+       1085 s on 8 cores.
    * - R14
      - serious
      - 158 pF across the coil makes the common-mode loop unstable at slow.
@@ -168,8 +177,9 @@ named bench at the named corner.
    * - R15
      - serious
      - No planted fault moves a figure of the model.
-     - Not built yet: the model comes with the next revision.
-     - none yet.
+     - A second entry of the half-width prescaler fault is aimed at the project row
+       model_window_margin, held at tt, so the catch costs one model run.
+     - faults: caught by model_window_margin, -14.91 % at tt (CI run at commit 1dfe2eb).
    * - D1
      - serious
      - At ff and 125 C the low-Vt unit's source-gate voltage at D = 0 (0.35 V) is less

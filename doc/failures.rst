@@ -1,6 +1,6 @@
-=====================
+======================
 escdrv design failures
-=====================
+======================
 
 Each entry gives what failed on the way to the first whole-circuit run, its cause and
 the fix. Figures come from schematic simulations at tt unless an entry says otherwise.

@@ -169,8 +169,7 @@ those at 27 C.
 4 Loop model at the same points
 ===============================
 
-The loop model was run by ``make model-lock`` on 20 December 2026, before the commit that
-added this section: the model bench at tt and 27 C, -40 C and 125 C, each taking its
+The loop model was run by ``make model-lock`` on 20 December 2026 at commit 1dfe2eb: the model bench at tt and 27 C, -40 C and 125 C, each taking its
 parameters from its own block simulations. The model locks from code 127 (falling) and from
 code 16 (climbing) at each Q; the table gives the model's run in the direction of the
 transistor run, its held code and its error after the same trim. The transistor runs start
@@ -193,56 +192,56 @@ settled lock.
      - 1.866
      - falling
      - 121
-     - +1.27
+     - +1.21
    * - 10
      - 27
      - 107 106 105
      - 1.968
      - falling
      - 104
-     - -0.33
+     - -0.69
    * - 20
      - 27
      - 86 87 88
      - -2.054
      - climbing
      - 88
-     - -1.07
+     - -1.21
    * - 50
      - 27
      - 66 67
      - -3.839
      - climbing
      - 67
-     - -2.55
+     - -2.57
    * - 100
      - 27
      - 50 51 52
      - -0.396
      - climbing
      - 51
-     - -5.18
+     - -5.25
    * - 5
      - -40
      - 124 123 122
      - 2.412
      - falling
      - 121
-     - +1.72
+     - +1.67
    * - 100
      - -40
      - 50 51
      - -4.283
      - climbing
      - 51
-     - -3.04
+     - -3.12
    * - 5
      - 125
      - 125 124 123
      - 2.401
      - falling
      - 122
-     - +2.50
+     - +2.34
    * - 100
      - 125
      - 51 52 53
@@ -251,12 +250,13 @@ settled lock.
      - 53
      - -0.84
 
-The model holds the same code as the transistors at Q 20 and at Q 100 and 125 C, and one code
-lower at Q 5 and 10. Falling at Q 5, the transistors' code 122 held 1.222 Vpp at 27 C where
+The model holds the same code as the transistors at Q 20 and 50 and at Q 100 at -40 and
+125 C, and one code lower at Q 5 and 10. Falling at Q 5, the transistors' code 122 held 1.222 Vpp at 27 C where
 the model's code 121 holds 1.215 Vpp, so the model puts the amplitude of a code near Q 5 about
-3 % high, against 1.1 to 1.4 % at the fixed code of its agreement run at Q 20. Climbing at
+3 % high, against 0.6 to 1.8 % at the fixed code of its agreement runs at Q 20 (the CI run at
+the same commit, every corner and temperature). Climbing at
 Q 100, both end at the window's lower edge: the transistors were below it at code 51 and
-climbed to 52, and the model holds 51 at 1.138 Vpp, just inside the edge.
+climbed to 52, and the model holds 51 at 1.137 Vpp, just inside the edge.
 
 5 Supply current
 ================

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import top_bench as bench  # noqa: E402
 
 from .dac import FIRST_CODE, LAST_CODE, Dac, code_bits  # noqa: E402
-from .detector import Detector, Window, fit_line, fit_two_poles  # noqa: E402
+from .detector import Window, fit_line, fit_two_poles  # noqa: E402
 from .driver import Driver, fit_curve  # noqa: E402
 from .measure import read_columns  # noqa: E402
 

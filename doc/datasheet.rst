@@ -1,0 +1,697 @@
+================================================
+escdrv coil excitation driver, SKY130, datasheet
+================================================
+
+1 Description
+=============
+
+escdrv drives the excitation coil of an automotive inductive position sensor. It holds an
+off-chip LC tank (10 uH with 158 pF, 4.0 MHz) at 1.2 Vpp differential for coil Q from 5 to
+100, on SKY130 from 1.62 to 1.98 V and from -40 to 125 C. Two cross-coupled, current-limited
+Gm drivers make the tank's negative resistance. A digital loop compares the rectified tank
+amplitude with a trimmed window and steps the drivers' current limit through a 7-bit
+piecewise-linear exponential current DAC: eight segments of sixteen codes, with the step
+doubling from one segment to the next, so every step above code 16 is 3.2 % to 6.25 % of the
+current at any Q. The driver follows "LC Oscillator Driver for Safety Critical Applications"
+(sections 2 to 6) and the amplitude loop "An Inductive Position Sensor ASIC" (section 3.3).
+
+The IP contains the analog core (bias, DAC and its drawn unit array, two Gm drivers, the
+mid-supply reference buffer, the rectifier and the window comparator) and the regulation
+logic ``escdrv_ctrl`` in synthesisable SystemVerilog. CLK, the window reference VWREF and the
+1 uA bias current IREF come from the host chip.
+
+2 Block diagram
+===============
+
+::
+
+     IREF 1 uA                          VWREF 0.3 V     TRIM<4:0>
+        |                                    |              |
+    [escdrv_bias]--bias currents-----+  [escdrv_wcmp: trim ladder, HI and LO comparators]--CMP_HI/LO--+
+        |                            |           ^ VDET, VREF                                         |
+    [escdrv_dac + escdrv_dac_array]  |  [escdrv_rect: switched full-wave rectifier, two RC sections]  |
+        | ITA        | ITB   ^ D E F |           ^ LC1, LC2, VMID                                     v
+    [escdrv_gmdrv A] [escdrv_gmdrv B] +--------------------------------------------- [escdrv_ctrl, RTL]
+     LC1 in, LC2 out  LC2 in, LC1 out                                            synchronisers, FSM,
+        |  LC1    LC2  |          [escdrv_refbuf: VDD/2 divider, Miller OTA]--VMID   segment decoder
+        +---- tank ----+
+
+3 Application circuit
+=====================
+
+The tank is the classical configuration of "LC Oscillator Driver for Safety Critical
+Applications", section 2. The coil (10 uH and its series resistance Rs = 251.6 / Q ohm)
+sits between LC1 and LC2, and one 316 pF capacitor goes from each pin to VSS, so the two in
+series tune the coil to 4.0 MHz. The two capacitors to VSS are required: they close the tank's
+common-mode loop through both drivers. With 158 pF across the coil instead, that loop has
+10 deg of phase margin at tt and is unstable at slow. All characteristics below include 5 pF
+from each pin to VSS for pad, ESD and board.
+
+4 Pins
+======
+
+The table below lists the pins of the IP, the analog core and the logic together. CMP_HI,
+CMP_LO, D, E and F connect the core to the logic inside the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 56
+
+   * - pin
+     - type
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IREF
+     - current in
+     - 1 uA bias current into the IP, kept on while EN is low
+   * - EN
+     - digital in
+     - enables the drivers and the loop; the bias, DAC gate lines and detector stay on
+   * - CLK
+     - digital in
+     - 1 MHz loop clock; one update every 50 cycles
+   * - RST_N
+     - digital in
+     - asynchronous reset of the logic, active low
+   * - START<6:0>
+     - digital in
+     - start code, loaded when the synchronised EN rises; 127 for the fastest start
+   * - TRIM<4:0>
+     - digital in
+     - window centre trim, about 1 % of the target a step; set once at 27 C and 1.8 V
+   * - VWREF
+     - analog in
+     - window reference voltage, 0.3 V
+   * - LC1, LC2
+     - analog in/out
+     - tank pins; each is one driver's input and the other driver's output
+   * - CODE<6:0>
+     - digital out
+     - present DAC code, for test and monitoring
+
+5 Operating conditions
+======================
+
+The characteristics of section 7 hold under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply voltage VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - ambient temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - coil inductance
+     -
+     - 10
+     -
+     - uH
+   * - tank capacitors, each pin to VSS
+     -
+     - 316
+     -
+     - pF
+   * - coil Q at 4 MHz
+     - 5
+     -
+     - 100
+     -
+   * - CLK frequency
+     -
+     - 1
+     -
+     - MHz
+   * - IREF
+     -
+     - 1
+     -
+     - uA
+   * - VWREF
+     -
+     - 0.3
+     -
+     - V
+
+6 Coding table
+==============
+
+The logic decodes the code into the prescaler word D, the slice word E and the array word F.
+With segment s = code[6:4] and b = code[3:0], the limit current is
+I_M = I_U (1 + D) (F + 16 (E0 + E1 + 2 E2 + 4 E3)), with I_U = 0.252 uA at the drivers, as the
+table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - s
+     - codes
+     - D
+     - E
+     - F
+     - units
+     - driver slices
+   * - 0
+     - 0 to 15
+     - 000
+     - 0000
+     - b
+     - 0 to 15
+     - 1
+   * - 1
+     - 16 to 31
+     - 000
+     - 0001
+     - b
+     - 16 to 31
+     - 2
+   * - 2
+     - 32 to 47
+     - 001
+     - 0001
+     - b
+     - 32 to 62
+     - 2
+   * - 3
+     - 48 to 63
+     - 001
+     - 0011
+     - b << 1
+     - 64 to 124
+     - 3
+   * - 4
+     - 64 to 79
+     - 011
+     - 0011
+     - b << 1
+     - 128 to 248
+     - 3
+   * - 5
+     - 80 to 95
+     - 011
+     - 0111
+     - b << 2
+     - 256 to 496
+     - 5
+   * - 6
+     - 96 to 111
+     - 111
+     - 0111
+     - b << 2
+     - 512 to 992
+     - 5
+   * - 7
+     - 112 to 127
+     - 111
+     - 1111
+     - b << 3
+     - 1024 to 1984
+     - 9
+
+7 Electrical characteristics
+============================
+
+Every figure below comes from the CI run of commit 1dfe2eb on 20 December 2026 (``.ci/run``
+on a clean clone with an empty HOME, ``signoff run`` of both configurations) unless its row
+names another run. The tag gives its source: model (the Python loop model in ``model/``, with
+its parameters from block simulations at the same corner), schematic (every block as its
+schematic with estimated wire loads, the DAC array extracted) or extracted (the DAC array
+alone, from its layout). Typ is the tt corner (1.8 V, 27 C), and min and max are taken over
+tt, slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 125 C, low passives), over
+30 fixed-seed mismatch samples where a row says so, and over -40 and 125 C at each corner for
+the model's amplitude. The loop model's detector noise is an estimate from .noise, because
+ngspice has no periodic noise analysis.
+
+7.1 Amplitude regulation
+------------------------
+
+The table below gives the regulated tank amplitude and the loop's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - amplitude error after trim, worst
+     - Q 5 to 100, from code 127 and from 16, -40 to 125 C
+     -
+     - 5.25 %
+     - 6.94 %
+     - 8 %
+     - model
+   * - amplitude error before trim (TRIM 16), worst
+     - as above
+     -
+     - 3.69 %
+     - 4.92 %
+     - reported
+     - model
+   * - model against transistors, code near 1.2 Vpp
+     - Q 20, 5 us from the same start
+     - 0.63 %
+     - 1.21 %
+     - 1.80 %
+     - 5 %
+     - model, schematic
+   * - code changes per 100 updates, steady state
+     - seeded detector noise, 1000 updates
+     - 0
+     - 0.1
+     - 0.1
+     - 1
+     - model
+   * - held amplitude error, whole circuit, Q 5
+     - falling, three updates from 2 codes above lock
+     - 0.35 %
+     - 1.87 %
+     - 5.42 %
+     - 8 %
+     - schematic
+   * - held amplitude error, whole circuit, Q 100
+     - climbing, three updates from below lock
+     - 0.40 %
+     - 0.40 %
+     - 7.70 %
+     - 8 %
+     - schematic
+   * - window width
+     - from the 27 C trim, at the corner
+     - 8.99 %
+     - 9.08 %
+     - 9.23 %
+     -
+     - schematic (model bench)
+   * - trim code
+     - 27 C, 1.8 V
+     - 14
+     - 15
+     - 16
+     - 0 to 31
+     - schematic
+   * - window less largest amplitude step, whole circuit, Q 100
+     - three updates near lock
+     - 2.36 %
+     - 2.64 %
+     - 3.59 %
+     - above 0
+     - schematic
+   * - window less largest amplitude step, whole circuit, Q 5
+     - three updates near lock
+     - 5.11 %
+     - 5.71 %
+     - 6.99 %
+     - above 0
+     - schematic
+   * - window less largest amplitude step, model
+     - every code that locks at Q 5 to 100
+     - 1.51 %
+     - 2.24 %
+     - 2.69 %
+     - above 0
+     - model
+
+At slow and Q 100 the whole circuit held code 51 at 1.108 Vpp (7.70 % low) at its first
+update, at the window's lower edge, and climbed to 52 at the second. The model's worst
+error, -6.94 % at slow and -40 C, is a loop climbing from code 16 that stops just inside the
+lower edge of a window whose centre has drifted from the 27 C trim; without trim the window
+at TRIM 16 lies nearer the target at that corner, so the untrimmed error is smaller there.
+
+7.2 Start-up and supply
+-----------------------
+
+The table below gives the start-up time and the supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - EN to 200 mVpp differential, Q 5
+     - START 127, tank noise
+     - 5.59 us
+     - 6.75 us
+     - 9.11 us
+     - 10 us
+     - schematic
+   * - EN to 200 mVpp differential, Q 100
+     - START 127, tank noise
+     - 3.85 us
+     - 3.92 us
+     - 4.04 us
+     - 10 us
+     - schematic
+   * - supply current, regulated, Q 100
+     - tt
+     -
+     - 144.1 uA
+     -
+     - 300 uA
+     - schematic
+   * - supply current, regulated, Q 5 to 100
+     - tt, ``make sweeps``
+     - 144.1 uA
+     -
+     - 1551 uA
+     -
+     - schematic
+   * - lock time from code 127, Q 5 / 20 / 100
+     - tt, ``make model-lock``
+     -
+     - 0.35 / 1.95 / 3.80 ms
+     -
+     -
+     - model
+
+.. figure:: startup_tt.png
+
+   Start-up at tt, Q 5 and Q 100 (``make plots``), schematic with the extracted DAC array.
+
+.. figure:: supply_current_tt.png
+
+   Regulated supply current against coil Q at tt (``make sweeps``), schematic with the
+   extracted DAC array.
+
+7.3 DAC
+-------
+
+The table below gives the DAC's adjacent-code steps from code 16 to 127 and its leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - smallest step, 30 samples
+     - codes 17 to 127
+     - 2.04 %
+     - 2.20 %
+     -
+     - 1.5 % min
+     - schematic
+   * - largest step, 30 samples
+     - codes 17 to 127
+     -
+     - 6.43 %
+     - 6.48 %
+     - 8 % max
+     - schematic
+   * - smallest step, nominal
+     - codes 17 to 127
+     - 2.88 %
+     - 2.95 %
+     - 2.95 %
+     - 3.0 % min (project)
+     - schematic
+   * - largest step, nominal
+     - codes 17 to 127
+     -
+     - 6.25 %
+     - 6.25 %
+     - 6.5 % max (project)
+     - schematic
+   * - leakage of an off unit
+     - every group off, % of a unit
+     -
+     - 0.0002 %
+     - 0.110 %
+     - 1 %
+     - schematic
+   * - prescaler x2 ratio, sigma of 30 samples
+     - array alone
+     - 0.153 %
+     - 0.188 %
+     - 0.225 %
+     - 0.3 % (project)
+     - extracted
+
+The DAC rows hold the extracted array inside the schematic of the rest. The nominal smallest
+step misses the project's 3.0 % (section 10).
+
+.. figure:: dac_steps.png
+
+   DAC steps against code at tt, slow and fast, nominal and the envelope of 30 mismatch
+   samples (``make plots``), schematic with the extracted DAC array.
+
+7.4 Stability
+-------------
+
+The table below gives the phase margin of each feedback loop with its real load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 8 8 8 8 12
+
+   * - loop
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - reference buffer, tank and detector load
+     -
+     - 54.1 deg
+     - 58.2 deg
+     - 63.4 deg
+     - 50 deg
+     - schematic
+   * - tank common mode through both drivers
+     - capacitors to VSS
+     - 82.2 deg
+     - 84.5 deg
+     - 84.5 deg
+     - 50 deg
+     - schematic
+   * - tank common mode, 158 pF across the coil
+     - not supported
+     - -5.0 deg
+     - 10.4 deg
+     - 16.1 deg
+     - reported
+     - schematic
+   * - window comparator ladder servo
+     -
+     - 77.7 deg
+     - 90.4 deg
+     - 104.5 deg
+     - 50 deg
+     - schematic
+   * - window comparator VREF buffer
+     -
+     - 68.0 deg
+     - 74.3 deg
+     - 82.0 deg
+     - 50 deg
+     - schematic
+   * - VWREF to ladder current amplifier
+     -
+     - 70.6 deg
+     - 70.6 deg
+     - 72.4 deg
+     - 50 deg
+     - schematic
+
+7.5 Detector and window comparator
+----------------------------------
+
+The table below gives the detector figures that the model bench takes from its block
+simulations at each corner and temperature, and the window's width error from mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 10 10 10 14
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - source
+   * - VDET - VREF gain
+     - 1.0 to 1.4 Vpp
+     - 0.1532 V/Vpp
+     - 0.1576 V/Vpp
+     - 0.1588 V/Vpp
+     - schematic
+   * - filter time constants
+     - two RC sections
+     - 1.09 us
+     - 1.90, 1.41 us
+     - 2.53 us
+     - schematic
+   * - output noise, 1 Hz to 100 MHz, estimate from .noise
+     - rectifier at one polarity
+     - 75 uV
+     - 90 uV
+     - 111 uV
+     - schematic
+   * - rectifier load across the tank
+     - 1.2 Vpp
+     - 0.51 uS
+     - 0.60 uS
+     - 0.70 uS
+     - schematic
+   * - window width error, 3 sigma of 30 samples
+     -
+     -
+     - 0.66 %
+     - 0.75 %
+     - schematic
+
+7.6 Logic
+---------
+
+The table below gives the figures of ``escdrv_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15 15
+
+   * - parameter
+     - value
+     - limit
+     - source
+   * - failures of the self-checking testbench
+     - 0
+     - 0
+     - Icarus
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - Icarus
+   * - routing and antenna violations
+     - 0
+     - 0
+     - OpenROAD, sky130hd
+   * - worst slack, slow corner, 5 % derate
+     - 0.671 ns
+     - above 0
+     - OpenROAD, sky130hd
+   * - worst slack, fast corner, 5 % derate
+     - 0.213 ns
+     - above 0
+     - OpenROAD, sky130hd
+   * - standard cells, core area
+     - 231 cells, 6350 um2
+     -
+     - OpenROAD, sky130hd
+
+8 Amplitude loop and trim
+=========================
+
+The loop compares the rectified tank amplitude, VDET - VREF, with a window on its two
+comparators. At every update, 50 CLK cycles apart, the code moves up by one below the window,
+down by one above it, and holds inside it. CMP_HI, CMP_LO and EN pass two-flop synchronisers,
+so each decision uses a sample two CLK cycles old, taken more than 45 us after the last code
+change, when the tank and both filter sections have settled. The code saturates at 0 and 127.
+With EN low the code follows START; the first update comes 53 CLK edges after EN rises.
+
+The loop can hold any code whose amplitude lies in the window. Coming down from code 127 it
+stops near the upper edge, and climbing from below near the lower edge, so the regulated
+amplitude spreads over the window's width, about 9 % of the target. The window must stay wider
+than the largest amplitude step between adjacent codes, which is the DAC step enlarged by the
+drivers' soft limit, or the loop alternates between two codes.
+
+The window is trimmed once, at 27 C and 1.8 V: a 1.2 Vpp, 4 MHz differential sine is applied
+to LC1 and LC2 through 50 ohm, and TRIM is set to the code whose window centre lies nearest
+the detector level. That code is kept at every temperature, supply and Q. The trim centres the
+window, not the regulated amplitude, because the loop may rest anywhere inside it.
+
+The model locks from code 127 within 6 updates at Q 5, 38 at Q 20 and 75 at Q 100 at tt, as
+the table below gives (``make model-lock``, at commit 1dfe2eb, model).
+
+.. include:: model_lock.rst
+
+.. figure:: model_lock.png
+
+   Lock from code 127 at Q 5, 20 and 100, tt and 27 C, model. Above about 1.4 Vpp the model
+   extrapolates the drivers' curves beyond the 1.4 V of their sweep.
+
+After the trim the held amplitude lies within the window at every Q and temperature, as the
+plot below shows for tt; the loops that fall from code 127 rest high in the window and those
+that climb from code 16 rest low.
+
+.. figure:: model_amplitude_tt.png
+
+   Held amplitude error against coil Q after the 27 C trim, at tt and -40, 27 and 125 C
+   (``make model-lock``), model.
+
+.. figure:: regulation_tt_q5.png
+
+   The whole circuit at Q 5 and tt, from the start code 124 to code 122, which it holds
+   (CI run at commit f3a7191; the circuits are unchanged since), schematic with the extracted
+   DAC array.
+
+9 Layout
+========
+
+The DAC unit array is the only drawn block. It is drawn by ``layout/escdrv_dac_array.py`` in
+common centroid: each prescaler unit is two 4 um x 20 um NMOS in series on one gate, each
+array unit a 2 um x 16 um low-Vt PMOS, with dummies on every edge and a substrate tap strip
+beside every prescaler column. Every group's centroid lies on the array centre except those of
+AF0 and BF0 (2.85 um off) and PFIX and P0 (2.70 um off). The other blocks are simulated from
+their schematics with estimated wire loads.
+
+The table below gives the layout figures of the CI run at commit 1dfe2eb.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - figure
+   * - DAC unit array size
+     - 205.60 um x 229.24 um, 47132 um2
+   * - DRC, KLayout and Magic decks of the kit
+     - no violation (antenna rules not run)
+   * - LVS of the array against its schematic
+     - 534 devices and 31 ports match
+   * - logic, routed on sky130hd
+     - 231 standard cells in a core of 6350 um2, 0 routing and antenna violations
+
+.. figure:: dac_array_layout.png
+
+   DAC unit array, drawn by ``layout/escdrv_dac_array.py``.
+
+10 Open items
+=============
+
+One project row of section 7.3 is unmet: the nominal smallest DAC step, 3.0 % by the project's
+own bound, is 2.95 % at tt, 2.91 % at slow and 2.88 % at fast, at the prescaler changes.
+At ff and 125 C the low-Vt unit cannot hold the reference cascode in saturation at D = 0, so
+the reference units sit at another drain voltage than the output units. Three designs were
+tried; the last, with a servo amplifier, met the bound at tt and fast but cost 140 to 200 s
+of CPU a DAC run. The specification's own bound of 1.5 % is met in every mismatch sample.
+
+The following is not covered here: a tank with its 158 pF across the coil (its common-mode
+loop is unstable at slow), a negative overdrive on the tank pins, and drawn layout of any
+block but the DAC unit array.

@@ -57,10 +57,12 @@ ESD and board.
 
 The table below gives every row at tt, slow and fast, with the worst of 30 mismatch samples
 where the row has them. Every figure comes from the `signoff run` of `.ci/run` on a clean
-clone on 20 December 2026 at commit f3a7191 (section 7), on the schematic of every block but the DAC unit
-array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V and 27 C,
-"slow" ss at 1.62 V and -40 C with high resistors and capacitors, "fast" ff at 1.98 V and
-125 C with low ones.
+clone on 20 December 2026 at commit 1dfe2eb (section 7). Transistor rows are on the schematic
+of every block but the DAC unit array, which is extracted from its layout (tagged
+"extracted"); model rows come from the Python loop model in `model/`, whose parameters come
+from block simulations at the same corner. "tt" is 1.8 V and 27 C, "slow" ss at 1.62 V and
+-40 C with high resistors and capacitors, "fast" ff at 1.98 V and 125 C with low ones. The
+datasheet (doc/datasheet.rst) gives the same figures as electrical characteristics.
 
 | row | limit | tt | slow | fast | 30-sample worst, tt / slow / fast | status |
 |---|---|---|---|---|---|---|
@@ -69,6 +71,12 @@ array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V an
 | supply_current, Q 100 | 300 uA | 144.1 uA | | | | met |
 | startup, Q 5 / Q 100 (extracted) | 10 us | 6.75 / 3.92 us | 5.59 / 3.85 us | 9.11 / 4.04 us | | met |
 | refbuf_pm | 50 deg | 58.2 deg | 63.4 deg | 54.1 deg | | met |
+| amplitude, model, at -40 / 125 C | 8 % | 4.73 / 4.94 % | 6.94 / 6.00 % | 4.25 / 4.36 % | | met |
+| amplitude_untrimmed, model, at -40 / 125 C (stretch) | | 3.94 / 3.88 % | 4.92 / 4.41 % | 4.25 / 4.36 % | | reported |
+| agreement, model against transistors | 5 % | 1.21 % | 1.19 % | 1.09 % | | met |
+| hunting, model (stretch) | 1 change in 100 | 0.1 | 0 | 0 | | met |
+| logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | | | | met |
+| flow_violations, flow_slack_slow, flow_slack_fast (OpenROAD, 5 % derate) | 0, above 0 | 0; 0.671 ns slow; 0.213 ns fast | | | | met |
 | dac_step_min (extracted) | 1.5 % | | | | 2.20 / 2.04 / 2.20 % | met |
 | dac_step_max (extracted) | 8 % | | | | 6.43 / 6.48 / 6.40 % | met |
 | dac_nominal_min (extracted, project row) | 3.0 % | 2.95 % | 2.91 % | 2.88 % | | pending |
@@ -77,6 +85,7 @@ array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V an
 | cmloop_pm (project row) | 50 deg | 84.5 deg | 82.2 deg | 84.1 deg | | met |
 | cmloop_floating_pm (stretch) | | 10.4 deg | -5.0 deg | 16.1 deg | | reported |
 | window_margin, Q 5 / Q 100 (project row) | above 0 | 5.71 / 2.64 % | 6.99 / 3.59 % | 5.11 / 2.36 % | | met |
+| model_window_margin, model (project row, tt only) | above 0 | 2.24 % | | | | met |
 | wcmp_servo_pm (project row) | 50 deg | 90.4 deg | 104.5 deg | 77.7 deg | | met |
 | wcmp_vrefbuf_pm (project row) | 50 deg | 74.3 deg | 82.0 deg | 68.0 deg | | met |
 | wcmp_vi_pm (project row) | 50 deg | 70.6 deg | 72.4 deg | 71.4 deg | | met |
@@ -85,44 +94,51 @@ array, which is extracted from its layout (tagged "extracted"). "tt" is 1.8 V an
 | prescale_nominal, array alone (extracted, project row) | 0.1 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | | met |
 
 The rows function, supply_current, startup, cmloop and window_margin hold the DAC array too,
-so their figures are also on the extracted array. The figure below shows the Q 5 run at tt
-from the same CI run: the tank envelope and the code, which falls from the start code 124
-to 122 and holds there.
+so their figures are also on the extracted array. The figure below shows the Q 5 run at tt:
+the tank envelope and the code, which falls from the start code 124 to 122 and holds there.
+It was drawn from the CI run at commit f3a7191, and the circuits have not changed since;
+the run at 1dfe2eb gave the same figures.
 
 ![Regulation at Q 5, tt](doc/regulation_tt_q5.png)
 
-Three planted faults are caught in that run: the refbuf Miller capacitor at a tenth
-(refbuf_pm), a half-width prescaler unit drawn in the array and its schematic
-(prescale_nominal) and an open unit drain in the layout (lvs). DRC shows no error in either
-deck and LVS matches, on 534 devices and 31 ports.
+The only row in `signoff/pending` is dac_nominal_min. The nominal steps at the prescaler
+changes miss it by 0.05 to 0.12 %: at ff and 125 C the low-Vt unit's source-gate voltage at
+D = 0 is less than its own saturation voltage plus the reference cascode's, so the reference
+units sit at another drain voltage than the output units. Three designs were tried for this,
+the last with a servo amplifier that met the nominal steps at tt and fast but cost 140 to
+200 s of CPU a DAC run (failure note 19); it stays unmet with its best figures. Every binding
+row of the specification is met.
 
-The smallest DAC step holds 1.5 % in all 90 samples since the prescaler units became two
-4 um x 20 um NMOS in series and the array units 2 um x 16 um (failure note 35). The nominal
-steps at the prescaler changes still miss the project row dac_nominal_min by 0.05 to 0.12 %:
-at ff and 125 C the low-Vt unit's source-gate voltage at D = 0 is less than its own
-saturation voltage plus the reference cascode's, so the reference units sit at another drain
-voltage than the output units. Three designs were tried for this, the last with a servo
-amplifier that met the nominal steps at tt and fast but cost 140 to 200 s of CPU a DAC run
-(failure note 19); it stays in `signoff/pending` with its best figures.
+Five planted faults are caught in that run, each a patch that signoff applies to a copy: the
+refbuf Miller capacitor at a tenth (refbuf_pm), a half-width prescaler unit drawn in the array
+and its schematic, twice (prescale_nominal on the array alone, and model_window_margin, where
+the model's largest amplitude step became -14.9 % of the window), an open unit drain in the
+layout (lvs), and a code that wraps from 127 to 0 in the logic (logic_bench, 8256 failures).
+DRC shows no error in either deck and LVS matches, on 534 devices and 31 ports.
 
-A climbing start at Q 100 is now estimated at least 4 % below the window's lower edge, so it
-lies one code below lock at slow and fast and two at tt (50, 51, 52), and every run shows a
-step between adjacent codes. At slow and Q 100 the first update holds code 51 at 1.1076 Vpp,
-7.7 % low, at the window's lower edge, and the loop climbs to 52 at the second update. The
-longer array units doubled the gate capacitance on VGP: at EN it dips 112 mV and recovers
-over more than 15 us, the tail current overshoots by half, and the start-up time at Q 5 rose
-from 3.69 to 6.75 us at tt and from 4.63 to 9.11 us at fast, within the 10 us limit (finding
-D7 of the design review).
+The loop model (`model/`) holds the tank, the DAC's currents per code, the driver pair as a
+soft-limited transconductor, the detector's gain, offset, filter and noise, the window per TRIM
+and the logic's loop from EN to lock. The model bench simulates the blocks at its corner and
+temperature through signoff's netlists, fits the model's parameters, and runs nine Q from 5 to
+100 from code 127 and from code 16, trimmed and at TRIM 16, then 1000 updates of steady state
+with seeded detector noise. One transistor run of the whole circuit at the code nearest
+1.2 Vpp at Q 20 checks it (agreement). The drivers' in-phase current at 4 MHz is 1 to 5 %
+below their static curve's, so the bench measures it in a 4 MHz run and scales the limit by it
+(failure note 42). `make model-lock` draws the lock from code 127 and the held amplitude
+against Q (doc/model_lock.png, doc/model_amplitude_tt.png), and the longer transistor sweeps
+(`make sweeps`, doc/transistor_sweeps.rst) sit beside the model's figures at the same points.
+
+A climbing start at Q 100 is estimated at least 4 % below the window's lower edge, so it lies
+one code below lock at slow and fast and two at tt (50, 51, 52), and every run shows a step
+between adjacent codes. At slow and Q 100 the first update holds code 51 at 1.1076 Vpp, 7.7 %
+low, at the window's lower edge, and the loop climbs to 52 at the second update. The longer
+array units doubled the gate capacitance on VGP: at EN it dips 112 mV and recovers over more
+than 15 us, the tail current overshoots by half, and the start-up time at Q 5 is 6.75 us at tt
+and 9.11 us at fast, within the 10 us limit (finding D7 of the design review).
 
 The crossed corners (ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, ff at 1.98 V and -40 C,
 and ss and ff with their passives at the opposite extreme) are run by `make crossed` and
-recorded in doc/crossed_corners.rst. The model rows (amplitude, agreement, hunting), the
-logic's flow rows, the model's planted fault and the datasheet are not built yet.
-
-The logic rows were not part of that CI run. A `signoff sim` of the bench logic met both,
-with 0 failures in the self-checking testbench and 0 unknown outputs after reset, and the
-planted fault of a code that wraps from 127 to 0 gave 8256 failures when its patch was
-applied to a copy of the project with `patch -p1` and the bench run there, outside signoff.
+recorded in doc/crossed_corners.rst.
 
 ## 4 Use
 
@@ -153,7 +169,10 @@ CI, and the sweeps take about an hour of CPU time.
 (`CORNER=tt` by default). `make layout` draws the array into build/layout and writes its
 merged extraction there (`make array-netlist` alone does the latter), and `make crossed`
 runs the block benches at the crossed corners. `make logic` runs the logic's self-checking
-testbench and reset test in Icarus, the same command as the bench logic of signoff.
+testbench and reset test in Icarus, the same command as the bench logic of signoff, and
+`make flow` takes `escdrv_ctrl` through the OpenROAD flow into build/flow, as the bench flow
+does. `make model-lock` runs the model bench at tt and its two temperatures and writes the
+lock table and the model's plots in doc/; it stays outside CI.
 
 ## 5 Tools
 
@@ -162,6 +181,7 @@ testbench and reset test in Icarus, the same command as the bench logic of signo
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with d_cosim | every bench |
 | Icarus Verilog | the logic in d_cosim, its self-checking testbench and its reset test |
+| OpenROAD flow scripts, Yosys, OpenROAD | the logic's flow on sky130hd, its slack at slow and fast |
 | sky130A PDK | device models, resistors and MIM capacitors |
 | Python 3 with NumPy and pytest | command benches, measurements and their tests |
 | matplotlib | the demo plot, the layout picture and the datasheet plots |
@@ -205,19 +225,23 @@ it ran.
 | cmloop | 27.5 / 43.7 / 35.3 s | 3 | 1.8 min |
 | dac_array | 0.8 s at most | 3 x 31 + 3 (fault) | 1.3 min |
 | wcmp_loop | 6.2 / 6.0 / 7.1 s | 3 | 0.3 min |
-| total | | | 88 min |
+| model | 168 / 147 / 122 s; 140 s at tt and -40 C | 9 + 1 (fault) | 28.0 min |
+| flow | 246 s | 1 | 4.1 min |
+| logic | 9 to 20 s | 1 + 1 (fault) | 0.7 min |
+| total | | | 121 min |
 
 The dac times are lone runs of the nominal decks after the bench gained its `.nodeset`
-guesses (failure note 33), which the CI run below also ran. The total is within the bound
-of 180 CPU minutes. Before the dac bench had its guesses and every bench simulated the
+guesses (failure note 33), which the CI run below also ran. The model's times are lone runs of
+commit 1dfe2eb's bench on signoff's header and netlist of each corner; signoff runs it nine times (tt at 27, -40
+and 125 C, and slow and fast at their own temperature twice and at the other extreme once),
+and each of its runs is counted at 168 s, the largest measured. Its planted fault reruns it
+once at tt. The flow's time is one `signoff sim` of the bench on the same machine, and the
+logic's four such runs took 9 to 20 s of user time on a busy machine. The total is within the
+bound of 180 CPU minutes. Before the dac bench had its guesses and every bench simulated the
 merged extraction of the array, the same table came to about 205 minutes (failure notes 33
 and 34). The last whole CI run (`.ci/run` on a clean clone beside a copy of ../shared,
-with an empty HOME, at commit f3a7191 on 20 December 2026) took 795 s on 8 cores, and its
-own count of CPU time, everything included, was 84.4 min user and 1.6 min system.
-
-The logic bench is not in the table. Four runs of `signoff sim` of it took 8 to 20 s of user
-CPU time each (under 0.3 s of system time) on a machine busy with other simulations, and a
-whole `signoff run` runs it twice (once more for its planted fault).
+with an empty HOME, at commit 1dfe2eb on 20 December 2026) took 1085 s on 8 cores, and its
+own count of CPU time, everything included, was 112.3 min user and 2.4 min system.
 
 The top and start-up benches set `xtrtol=7`, because ngspice otherwise forces trtol to 1 for
 XSPICE parts and triples the time points of the tank.
