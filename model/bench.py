@@ -172,7 +172,7 @@ def main():
     print(f"amp_err_untrimmed_pct = {abs(worst_signed(untrimmed)):.3f}")
     print(f"changes_per_100 = {hunting.max():.2f}")
 
-    codes, qs, steps = steps_at_target(grid, table, TARGET_VPP / 2, load, 0.0, (Q_LIST[0], Q_LIST[-1]))
+    codes, qs, steps = steps_at_target(grid, table, TARGET_VPP / 2, load, (Q_LIST[0], Q_LIST[-1]))
     worst = int(np.argmax(np.abs(steps)))
     print(f"largest model step: code {codes[worst]} to {codes[worst] + 1} at Q {qs[worst]:.1f}")
     print(f"step_max_pct = {abs(steps[worst]):.3f}")

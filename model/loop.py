@@ -12,8 +12,9 @@ fundamental of the drivers' current,
 which is integrated in ln A so that the growth from the tank's noise and the
 settling near the limit take the same step. The detector level passes two
 RC sections; at every edge the comparators see it with a fresh sample of
-the detector's noise. A loop whose code has stayed for two updates sits at
-its operating point, and is held there exactly instead of integrated.
+the detector's noise. A loop that has come within 0.01 % of its operating
+point is held there exactly instead of integrated, and while every loop is
+held, the edges between updates only count.
 """
 
 from dataclasses import dataclass
@@ -27,8 +28,8 @@ from .tank import Tank, q_for_coil_parallel
 CLOCK_S = 1e-6
 STEPS_PER_CLOCK = 4
 NOISE_FLOOR_V = 5e-6        # tank noise, the start of the growth
-GRID_POINTS = 2000            # ln A from the noise floor to 10 V, 0.7 % apart
-SETTLED_LOG = 1e-4            # ln A within 0.01 % of the operating point
+GRID_POINTS = 2000          # ln A from the noise floor to 10 V, 0.7 % apart
+SETTLED_LOG = 1e-4          # ln A within 0.01 % of the operating point
 SETTLED_LEVEL_V = 1e-6
 
 
@@ -154,7 +155,7 @@ class Loop:
         return Record(np.array(codes), np.array(vpp), np.array(times))
 
 
-def steps_at_target(grid, table, target_peak, load_s, pin_f, q_range):
+def steps_at_target(grid, table, target_peak, load_s, q_range):
     """Amplitude step from each code to the next where the first holds the target.
 
     For each code the coil's Q is found at which its operating point is
@@ -172,7 +173,7 @@ def steps_at_target(grid, table, target_peak, load_s, pin_f, q_range):
         high = np.where(above, middle, high)
         low = np.where(above, low, middle)
     rp = np.sqrt(low * high)
-    q = np.array([q_for_coil_parallel(1 / (1 / value - load_s), pin_f) for value in rp])
+    q = q_for_coil_parallel(1 / (1 / rp - load_s))
     steps = 100 * (_points_of_rows(grid, table[1:], rp[:-1]) / target_peak - 1)
     inside = (q[:-1] >= q_range[0]) & (q[1:] <= q_range[1])
     return codes[:-1][inside], q[:-1][inside], steps[inside]

@@ -4,8 +4,9 @@
 """The off-chip tank as a parallel resonator on the differential port.
 
 The coil L with its series resistance Rs sits between LC1 and LC2, and
-Cosc1 = Cosc2 go from each pin to VSS, so the port sees C = (Cosc + Cpad +
-Cpin) / 2. At the frequency where the tank is real,
+Cosc1 = Cosc2 go from each pin to VSS, so the port sees C = (Cosc + Cpad) / 2;
+the on-chip capacitance of a few pF a pin is left out. At the frequency
+where the tank is real,
 
     w^2 = 1 / (L C) - (Rs / L)^2,        Rp = L / (Rs C),
 
@@ -25,7 +26,6 @@ SERIES_Q_OHM = 251.6        # Rs = 251.6 / q gives coil Q = q at 4 MHz
 @dataclass(frozen=True)
 class Tank:
     q: float
-    pin_f: float = 0.0      # on-chip capacitance on each pin
     load_s: float = 0.0     # on-chip conductance across the pins
 
     @property
@@ -34,7 +34,7 @@ class Tank:
 
     @property
     def capacitance_f(self):
-        return (OSC_F + PAD_F + self.pin_f) / 2
+        return (OSC_F + PAD_F) / 2
 
     @property
     def omega(self):
@@ -53,7 +53,6 @@ class Tank:
         return 2 * self.parallel_ohm * self.capacitance_f
 
 
-def q_for_coil_parallel(rp_ohm, pin_f=0.0):
+def q_for_coil_parallel(rp_ohm):
     """Coil Q whose tank alone has the parallel resistance rp_ohm."""
-    capacitance = (OSC_F + PAD_F + pin_f) / 2
-    return SERIES_Q_OHM * rp_ohm * capacitance / COIL_H
+    return SERIES_Q_OHM * rp_ohm * (OSC_F + PAD_F) / 2 / COIL_H

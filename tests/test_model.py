@@ -192,7 +192,7 @@ def test_loop_follows_a_factor_of_two_in_the_detector():
 
 def test_steps_of_a_hard_limit_follow_the_table():
     grid, table = gain_table(hard_driver())
-    codes, qs, steps = steps_at_target(grid, table, 0.6, 0.0, 0.0, (5, 100))
+    codes, qs, steps = steps_at_target(grid, table, 0.6, 0.0, (5, 100))
     expected = [100 * (table_units(code + 1) / table_units(code) - 1) for code in codes]
     assert steps == pytest.approx(expected, abs=0.05)
     assert qs[0] >= 100 > qs[1] and qs[-1] >= 5
