@@ -107,7 +107,7 @@ def lock_runs(driver, detector, window, trim, load):
 
     Returns the trimmed and untrimmed errors over the last updates of the
     lock run, the changes per 100 updates of the trimmed loops in the steady
-    state, the lock record and the loops' (trim, start, Q).
+    state, and the lock record.
     """
     lanes = [(setting, start, q) for setting in (trim, UNTRIMMED) for start in STARTS for q in Q_LIST]
     tanks = [Tank(q, load_s=load) for _, _, q in lanes]
@@ -117,7 +117,7 @@ def lock_runs(driver, detector, window, trim, load):
     errors = settled_error(record.vpp, TARGET_VPP, SETTLED_UPDATES)
     hunting = changes_per_100(loop.run(HUNT_UPDATES).codes)
     half = len(lanes) // 2
-    return errors[:half], errors[half:], hunting[:half], record, lanes
+    return errors[:half], errors[half:], hunting[:half], record
 
 
 def agreement(workdir, vdd, driver, load, table, grid):
@@ -161,7 +161,7 @@ def main():
 
     progress("loop model from EN to lock")
     grid, table = gain_table(driver)
-    errors, untrimmed, hunting, record, _ = lock_runs(driver, detector, window, trim, load)
+    errors, untrimmed, hunting, record = lock_runs(driver, detector, window, trim, load)
     locks = lock_update(record.codes, SETTLED_UPDATES)
     for lane, (start, q) in enumerate((start, q) for start in STARTS for q in Q_LIST):
         print(f"model Q {q} from code {start}: holds code {record.codes[-1, lane]} at "
