@@ -54,7 +54,7 @@ def characterise(workdir, vdd):
     gain, offset, load, reference, levels = blocks.detector_line(workdir)
     taus, noise = blocks.detector_filter_noise(workdir)
     detector = Detector(gain, offset, taus, noise)
-    window = blocks.window_at(workdir, levels[0], reference, sorted({trim, UNTRIMMED}), False, "corner_window")
+    window = blocks.window_at(workdir, levels[0], reference, sorted({trim, UNTRIMMED}), "corner_window")
 
     progress("DAC at every code")
     dac = blocks.dac_sweep(workdir)

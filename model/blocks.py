@@ -5,8 +5,7 @@
 
 Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST through the top
 bench's deck head, so the blocks are the ones signoff judges, with the
-DAC array extracted. The trim point decks override the supply and
-temperature with 1.8 V and 27 C.
+DAC array extracted. The trim at 27 C and 1.8 V is the top bench's own.
 """
 
 import sys
@@ -17,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import startup_bench  # noqa: E402
 import top_bench as bench  # noqa: E402
 
 from .dac import FIRST_CODE, LAST_CODE, Dac, code_bits  # noqa: E402
@@ -42,12 +42,18 @@ DETECTOR_GUESS_V = 0.19      # VDET - VREF near 1.2 Vpp, where the filters start
 NOISE_BAND = (1.0, 100e6)
 
 
-def supply_lines():
+def rectifier_lines():
+    """The rectifier with its bias and reference buffer; LC1 and LC2 are open."""
     return [
         "VDD vdd 0 {vdd}",
         "IREF vdd iref 1u",
         "RREF vdd iref 100Meg",
         "XBIAS vdd 0 iref ib_dac ib_ref ib_rect ib_wcmp escdrv_bias",
+        "RDAC vdd ib_dac 1Meg",
+        "RWCMP vdd ib_wcmp 1Meg",
+        "VEN en 0 {vdd}",
+        "XREF vdd 0 ib_ref vmid vmid escdrv_refbuf",
+        "XRECT vdd 0 en ib_rect lc1 lc2 vdet vref escdrv_rect",
     ]
 
 
@@ -267,11 +273,7 @@ def detector_line(workdir):
         start = index * DETECTOR_HOLD_S
         holds += [f"{start + (2e-9 if index else 0):.9g} {vpp / 4}", f"{start + DETECTOR_HOLD_S:.9g} {vpp / 4}"]
     stop = len(DETECTOR_VPP) * DETECTOR_HOLD_S
-    deck = bench.deck_head("detector at three amplitudes", workdir) + supply_lines() + [
-        "RDAC vdd ib_dac 1Meg",
-        "RWCMP vdd ib_wcmp 1Meg",
-        "VEN en 0 {vdd}",
-        "XREF vdd 0 ib_ref vmid vmid escdrv_refbuf",
+    deck = bench.deck_head("detector at three amplitudes", workdir) + rectifier_lines() + [
         f"VENV env 0 PWL({' '.join(holds)})",
         "B1 s1 0 V = {vdd/2} + v(env) * sin(2*pi*4e6*time)",
         "B2 s2 0 V = {vdd/2} - v(env) * sin(2*pi*4e6*time)",
@@ -279,7 +281,6 @@ def detector_line(workdir):
         "VS2 s2 r2 0",
         "R1 r1 lc1 50",
         "R2 r2 lc2 50",
-        "XRECT vdd 0 en ib_rect lc1 lc2 vdet vref escdrv_rect",
         f".ic v(vdet)={{vdd/2 + {DETECTOR_GUESS_V}}} v(xrect.f1)={{vdd/2 + {DETECTOR_GUESS_V}}}",
         ".control",
         "set num_threads=1",
@@ -314,16 +315,11 @@ def detector_filter_noise(workdir):
     noise is integrated over 1 Hz to 100 MHz; because the rectifier switches
     in operation, this is an estimate.
     """
-    deck = bench.deck_head("detector filter and noise", workdir) + supply_lines() + [
-        "RDAC vdd ib_dac 1Meg",
-        "RWCMP vdd ib_wcmp 1Meg",
-        "VEN en 0 {vdd}",
-        "XREF vdd 0 ib_ref vmid vmid escdrv_refbuf",
+    deck = bench.deck_head("detector filter and noise", workdir) + rectifier_lines() + [
         "V1 s1 0 dc {vdd/2 + 0.3} ac 1",
         "V2 s2 0 dc {vdd/2 - 0.3}",
         "R1 s1 lc1 50",
         "R2 s2 lc2 50",
-        "XRECT vdd 0 en ib_rect lc1 lc2 vdet vref escdrv_rect",
         ".control",
         "set num_threads=1",
         "ac dec 20 1k 10Meg",
@@ -346,9 +342,9 @@ def detector_filter_noise(workdir):
 # ---------------------------------------------------------------------------
 # Window comparator
 # ---------------------------------------------------------------------------
-def window_at(workdir, level, reference, codes, trim_point, name):
-    thresholds = bench.window_thresholds(workdir, level, reference, codes, name, trim_point=trim_point)
-    return Window(thresholds)
+def window_at(workdir, level, reference, codes, name):
+    """Thresholds at the corner's own supply and temperature."""
+    return Window(bench.window_thresholds(workdir, level, reference, codes, name, trim_point=False))
 
 
 # ---------------------------------------------------------------------------
@@ -356,20 +352,9 @@ def window_at(workdir, level, reference, codes, trim_point, name):
 # ---------------------------------------------------------------------------
 def fixed_code_run(workdir, vdd, q, code, kick_vpp, stop_s):
     """Core and tank held at one code, started at kick_vpp; returns vd against time."""
-    ties = [line for pin, bit in zip(bench.CODE_PINS, code_bits(code)) for line in (
-        f"RC{pin} {'vdd' if bit else '0'} {pin} 1k",)]
-    deck = bench.deck_head("whole circuit at a fixed code", workdir) + [
-        "VDD vdd 0 {vdd}",
-        "IREF vdd iref 1u",
-        "RREF vdd iref 100Meg",
-        f"VWREF wref_src 0 {bench.VWREF}",
-        "RWREF wref_src wref 10k",
-        "REN vdd en 1k",
-        "RT0 0 t0 1k", "RT1 0 t1 1k", "RT2 0 t2 1k", "RT3 0 t3 1k", "RT4 vdd t4 1k",
-    ] + ties + [
-        "XCORE vdd 0 en iref wref t0 t1 t2 t3 t4",
-        "+ d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 cmp_hi cmp_lo lc1 lc2 escdrv_core",
-        f"XTANK lc1 lc2 escdrv_tank q={q} kick={kick_vpp / 2:.6f}",
+    ties = [f"RC{pin} {'vdd' if bit else '0'} {pin} 1k" for pin, bit in zip(bench.CODE_PINS, code_bits(code))]
+    deck = bench.deck_head("whole circuit at a fixed code", workdir) + \
+        startup_bench.core_lines(q, "en", kick_vpp / 2) + ["REN vdd en 1k"] + ties + [
         ".control",
         "set num_threads=1",
         "save v(lc1) v(lc2)",

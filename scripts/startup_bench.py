@@ -24,7 +24,8 @@ STOP_TIME = 12e-6
 START = 127
 
 
-def core_lines(q, en_node):
+def core_lines(q, en_node, kick_v=0.0):
+    tank = f"XTANK lc1 lc2 escdrv_tank q={q}" + (f" kick={kick_v:.6f}" if kick_v else "")
     return [
         "VDD vdd 0 {vdd}",
         "IREF vdd iref 1u",
@@ -34,7 +35,7 @@ def core_lines(q, en_node):
         "RT0 0 t0 1k", "RT1 0 t1 1k", "RT2 0 t2 1k", "RT3 0 t3 1k", "RT4 vdd t4 1k",
         f"XCORE vdd 0 {en_node} iref wref t0 t1 t2 t3 t4",
         "+ d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 cmp_hi cmp_lo lc1 lc2 escdrv_core",
-        f"XTANK lc1 lc2 escdrv_tank q={q}",
+        tank,
     ]
 
 
