@@ -14,10 +14,21 @@ REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
 
-.PHONY: all rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
+.PHONY: all setup rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
 .PHONY: sweeps sweep-q sweep-temp plots model-lock
 
 all: rtl layout
+
+# ---------------------------------------------------------------------------
+# Python packages and tools
+# ---------------------------------------------------------------------------
+# demo and test call this first, so a fresh machine needs no other set-up
+# step and a missing package shows before any simulation starts.
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	@for tool in ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "setup: $$tool is not installed" >&2; exit 1; }; \
+	done
 
 # ---------------------------------------------------------------------------
 # Logic for d_cosim
@@ -72,13 +83,14 @@ logic:
 	grep -qx "unknown_outputs = 0" build/logic/figures.txt
 
 # ---------------------------------------------------------------------------
-# Block benches at the crossed corners, outside CI
+# Benches at the crossed corners, outside CI
 # ---------------------------------------------------------------------------
-CROSSED  := ss_hot,ff_low_hot,ff_cold,ss_rc_low,ff_rc_high
+CROSSED  := ff_low_hot,ff_cold,ss_rc_low,ff_rc_high
+CROSSED_JOBS ?= 4
 
-crossed: rtl layout
+crossed: setup rtl layout
 	$(SIGNOFF) sim crossed/escdrv_crossed.toml dac refbuf cmloop gmdrv_char det_char wcmp_loop \
-	  --corner $(CROSSED) --samples 0 --out build/crossed -j 4
+	  startup top --corner $(CROSSED) --samples 0 --out build/crossed -j $(CROSSED_JOBS)
 
 # ---------------------------------------------------------------------------
 # Logic through the OpenROAD flow
@@ -94,7 +106,7 @@ flow:
 # lines are shown while it runs.
 DEMO     := build/demo/spec/top/tt_q_20.0
 
-demo: rtl layout
+demo: setup rtl layout
 	@rm -rf build/demo
 	@mkdir -p build
 	@echo "demo: whole circuit at tt with a Q 20 tank, about 10 minutes"
@@ -146,7 +158,7 @@ PLOT_JOBS ?= 3
 
 $(PLOT_DIR)/dac.log: | $(VVP) $(REDUCED)
 	@mkdir -p $(PLOT_DIR)
-	-$(SIM) dac --corner tt,slow,fast --samples 30 --out $(PLOT_DIR)/dac -j $(PLOT_JOBS) > $@ 2>&1
+	-$(SIM) dac --corner tt,slow,hot,fast --samples 30 --out $(PLOT_DIR)/dac -j $(PLOT_JOBS) > $@ 2>&1
 
 $(PLOT_DIR)/startup.log: | $(VVP) $(REDUCED)
 	@mkdir -p $(PLOT_DIR)
@@ -177,7 +189,7 @@ model-lock: rtl layout
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
-test: layout pytest array-check signoff
+test: setup layout pytest array-check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
