@@ -432,3 +432,35 @@ of the window, 146 uA in the second). Its factor of 0.72 made the model's step f
 to 112 -23.8 %, so the loop alternated between the two codes at Q 10 (100 changes per 100
 updates) and the window margin came out at -14.6 %. The first hold after a slice switch is
 now 1.75 us long, and the run fails unless the last two cycles of every hold agree within 1 %.
+
+44 Window centre off its trim at slow and hot
+=============================================
+
+The model's loop rested around -0.93 % at tt, -2.51 % at slow, -1.88 % at hot and +0.29 % at
+fast (CI run at commit 1dfe2eb), which looked like a supply drift of 1.0 to 1.6 %. The supply
+term is much smaller: at 27 C, 1.62 V moves the settled window centre by -0.25 % at tt and
+-0.10 % at ss, mostly through the detector gain. The shift came from the trim itself. The
+trim read the detector 16 to 20 us after starting both filter sections at VDET = VREF, and
+the slower filter pole (about 3.3 us) left that reading 0.72 % low at tt, 2.10 % low at ss with
+high passives and 0.17 % low at ff. The trim therefore chose TRIM 15 at tt and 14 at ss where
+a settled reading gives 16, and the model, which reads its detector settled, rested where
+that trim put the window: -0.87, -2.52, -1.85 and +0.21 % at tt, slow, hot and fast by its
+own detector line and thresholds. The trim now starts both filter nodes near their level and
+reads the detector at 32 to 40 us, and fails unless the reading has settled to 0.2 %. The
+window_drift bench shows the centre within -0.20 to +0.20 % of its trim point over the four
+corners at -40 and 125 C (``signoff sim`` of the bench at each point, before the trim fix
+reached the top and model benches).
+
+45 Detector reading of the regulated waveform
+=============================================
+
+The tank waveform of whole-circuit runs at tt (code 122 at Q 5 and code 52 at Q 100) was fed
+to the detector through 50 ohm and compared with a sine of the same fundamental, both read
+settled. At Q 5 the third harmonic is 2.1 % and the fifth 0.46 %, and the detector reads
+0.16 % below the sine of the same fundamental and 0.74 % below the sine of the same
+peak-to-peak amplitude. At Q 100 the third harmonic is 0.1 % and the two figures are -0.03 and
+-0.17 %. The amplitude rows measure peak-to-peak, so the waveform holds the tank 0.2 to 0.7 %
+high, of the opposite sign to the -0.93 % of entry 44, which the unsettled trim reading
+explains. A trim target raised by the mean of these figures would leave about 0.3 % either
+way over Q; it is not applied, because the window has the margin. These were runs made by
+hand on copies of the top bench's decks and are not kept in the project.
