@@ -41,35 +41,37 @@ UPDATE_CYCLES = 50
 FIRST_UPDATE_EDGES = 53
 HIGH_Q = 20
 
-# A climb at high Q starts one code below lock and a fall at low Q two codes
-# above it, or at code 127 where lock lies higher than 125. Three updates
-# are simulated.
-START_OFFSET_HIGH_Q = -1
-START_OFFSET_LOW_Q = 2
+# A climb at high Q starts at the last code below the start threshold, and a
+# fall at low Q at the first code above the window, or at code 127. At most
+# three updates are simulated.
+START_OFFSET_LOW_Q = 1
 UPDATES = 3
 
 # Calibration: the core and tank run at fixed codes without the logic, first
 # at a guess from the hard limit. Each phase starts clean at the amplitude
 # expected for its code. The rectified tank amplitude is averaged over zero
-# crossings 9 to 21 and 21 to 33, and the envelope is extrapolated to its
+# crossings 7 to 17 and 17 to 27, and the envelope is extrapolated to its
 # settled value, which the detector's gain from a sine at the corner turns
-# into VDET - VREF. A phase whose code lies more than one code from the lock
-# so found is followed by one next to lock; climbing, the start code itself
-# must have been measured below the window.
-CALIBRATION_TIME = 4.5e-6
-CALIBRATION_PHASES = 4
+# into VDET - VREF. The search goes on until two adjacent codes bracket the
+# start threshold, and fails after CALIBRATION_PHASES phases.
+CALIBRATION_TIME = 3.6e-6
+CALIBRATION_PHASES = 8
 # The settled estimate of a phase was 3.7 % below the amplitude that the
 # regulation run then held at Q 100 and fast, so a climbing start must be
-# estimated at least this far below the window's lower edge; where the
-# estimate is good, the start lies two codes below lock.
+# estimated at least this far below the window's lower edge.
 START_MARGIN = 0.04
-CROSSINGS = (9, 21, 33)
+CROSSINGS = (7, 17, 27)
+# Sweep span of the window thresholds next to the trim and at the corner,
+# relative to the detector signal at 1.2 Vpp; a comparator that does not
+# trip inside it fails the run.
+NEAR_SPAN = 0.15
 
 BLOCKS = ["escdrv_dac.sp", "escdrv_core.sp"]
 BENCH_PARTS = ["escdrv_tank.sp"]
 CODE_PINS = ["d0", "d1", "d2", "e0", "e1", "e2", "e3"] + [f"f{bit}" for bit in range(7)]
 DETECTOR_NODES = {"f1": "xcore.xrect.f1", "vdet": "xcore.vdet", "f2": "xcore.xrect.f2", "vref": "xcore.vref"}
 UNIT_A = 0.252e-6
+LOGIC_IMAGE = ROOT / "build" / "rtl" / "escdrv_ctrl.vvp"
 
 
 class BenchError(RuntimeError):
@@ -89,6 +91,10 @@ def deck_head(title, workdir, with_logic=False):
     lines += [f".include {ROOT / 'circuits' / name}" for name in BLOCKS]
     lines += [f".include {ROOT / 'benches' / name}" for name in BENCH_PARTS]
     if with_logic:
+        # d_cosim only warns when the compiled logic is missing and then runs
+        # with every output low, so the run is stopped here instead.
+        if not LOGIC_IMAGE.is_file():
+            raise BenchError(f"{LOGIC_IMAGE} is missing; build it with make rtl")
         logic = (ROOT / "benches" / "escdrv_logic.sp").read_text().replace("$ROOT", str(ROOT))
         path = workdir / "escdrv_logic.sp"
         path.write_text(logic)
@@ -133,6 +139,75 @@ def run_ngspice(deck, workdir, name, stop=None):
     if process.returncode != 0 or "Error" in text or "error:" in text:
         raise BenchError(f"ngspice failed on {path}, see {log}")
     return text
+
+
+class Session:
+    """ngspice in pipe mode, for runs whose next analysis depends on the last.
+
+    The deck is loaded once, so its set-up is paid once. Each command group
+    ends with an echoed marker, and the output up to it is returned.
+    """
+
+    def __init__(self, deck, workdir, name):
+        (workdir / ".spiceinit").write_text(SPICEINIT)
+        self.path = workdir / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log_path = workdir / f"{name}.log"
+        self.name = name
+        self.log = open(self.log_path, "w")
+        self.commands = open(workdir / f"{name}.commands", "w")
+        progress(f"ngspice {name}")
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", self.path.name], cwd=workdir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, errors="replace")
+
+    def command(self, lines, label):
+        marker = f"end of {label}"
+        progress(f"{self.name}: {label}")
+        text = "\n".join(lines + [f'echo "{marker}"']) + "\n"
+        self.commands.write(text)
+        self.commands.flush()
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise BenchError(f"ngspice stopped before {label}, see {self.log_path}") from None
+        output = []
+        for line in self.process.stdout:
+            if line.startswith("Reference value"):
+                continue
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise BenchError(f"ngspice stopped during {label}, see {self.log_path}")
+        self.log.flush()
+        result = "".join(output)
+        if "Error" in result or "error:" in result:
+            raise BenchError(f"ngspice failed during {label}, see {self.log_path}")
+        return result
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("rusage time\nquit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+        self.process.wait()
+        self.log.close()
+        self.commands.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        self.close()
+        if kind is None and self.process.returncode != 0:
+            raise BenchError(f"ngspice ended with {self.process.returncode} on {self.path}, see {self.log_path}")
 
 
 def figure(text, name):
@@ -190,13 +265,14 @@ def detector_signal(workdir, trim_point=True):
     return figure(text, "vdet_target"), figure(text, "vref_target")
 
 
-def window_thresholds(workdir, vdet_target, vref, codes, name="trim_window", trim_point=True):
+def window_thresholds(workdir, vdet_target, vref, codes, name="trim_window", trim_point=True, span=0.3):
     """Upper and lower thresholds of the window, in VDET - VREF, per TRIM.
 
     At the trim point the supply and temperature are 1.8 V and 27 C;
-    otherwise they are the corner's own.
+    otherwise they are the corner's own. The sweep covers vdet_target
+    within the relative span.
     """
-    span_low, span_high = 0.7 * vdet_target, 1.3 * vdet_target
+    span_low, span_high = (1 - span) * vdet_target, (1 + span) * vdet_target
     step = 0.0005 * vdet_target
     vdd = TRIM_VDD if trim_point else float(os.environ["SIGNOFF_VDD"])
     deck = deck_head("window thresholds against TRIM", workdir)
@@ -265,7 +341,7 @@ def choose_trim(workdir, vdet_target, vref):
     nearby = [code for code in range(guess - 2, guess + 3) if 0 <= code <= 31]
     if not nearby:
         raise BenchError(f"the trim range misses the target (code {guess} needed)")
-    thresholds.update(window_thresholds(workdir, vdet_target, vref, nearby))
+    thresholds.update(window_thresholds(workdir, vdet_target, vref, nearby, span=NEAR_SPAN))
     trim = min(nearby, key=lambda code: abs(centre(thresholds[code]) - vdet_target))
     return trim, thresholds[trim]
 
@@ -284,146 +360,143 @@ def hard_limit_vpp(code, q):
     return 2 * (4 / math.pi) * UNIT_A * table_units(code) * tank_parallel_resistance(q)
 
 
-def start_for(amplitudes, q, high, low):
-    """Start code by the amplitudes: one below lock climbing, two above falling."""
-    codes = sorted(amplitudes)
-    if q >= HIGH_Q:
-        above = [code for code in codes if amplitudes[code] >= low]
-        if not above:
-            raise BenchError("no code reaches the lower threshold")
-        return max(above[0] + START_OFFSET_HIGH_Q, 16)
-    below = [code for code in codes if amplitudes[code] <= high]
-    if not below:
-        raise BenchError("every code is above the upper threshold")
-    return min(below[-1] + START_OFFSET_LOW_Q, 127)
+def start_threshold(q, window, gain):
+    """Amplitude in Vpp that splits the codes of the start search, and the direction.
 
-
-def code_levels(variable, vdd):
-    """Control lines that set the code sources VC... to the code in variable."""
-    lines = [f"let segment = floor({variable} / 16)",
-             f"let offset = {variable} - 16 * segment",
-             "let dword = dtable[segment]",
-             "let eword = etable[segment]",
-             "let fword = offset * ftable[segment]"]
-    for pins, word in ((CODE_PINS[0:3], "dword"), (CODE_PINS[3:7], "eword"), (CODE_PINS[7:], "fword")):
-        for bit, pin in enumerate(pins):
-            lines += [f"let level = {vdd} * (floor({word} / {1 << bit}) - 2 * floor({word} / {2 << bit}))",
-                      f"alter VC{pin} dc = $&level"]
-    return lines
-
-
-def calibration_lines(guess, q, high, low, vdd, kick, gain):
-    """Control lines of the calibration phases.
-
-    Each phase is a transient of its own, started clean at the amplitude
-    expected for its code. The amplitude of every code is scaled from the
-    phase's own code by its unit count. start stays -1 when no code meets
-    the window's edge.
+    A climbing start (high Q) must lie START_MARGIN below the window's lower
+    edge, and a falling one is placed from the last code at or below its
+    upper edge.
     """
+    high, low = window
+    if q >= HIGH_Q:
+        return low * (1 - START_MARGIN) / gain, True
+    return high / gain, False
+
+
+def reaches(amplitude, threshold, climbing):
+    return amplitude >= threshold if climbing else amplitude > threshold
+
+
+def crossing_code(amplitudes, threshold, climbing):
+    """Lowest code whose amplitude, scaled by unit count, reaches the threshold.
+
+    The scale comes from the measured code nearest the threshold. Returns 128
+    when no code reaches it.
+    """
+    source = min(amplitudes, key=lambda code: (abs(math.log(amplitudes[code] / threshold)), code))
+    for code in range(16, 128):
+        if reaches(amplitudes[source] * table_units(code) / table_units(source), threshold, climbing):
+            return code
+    return 128
+
+
+def first_code(q, threshold, climbing):
+    """First code of the search, the last one below the threshold at a hard limit."""
+    estimates = {code: hard_limit_vpp(code, q) for code in range(16, 128)}
+    return min(max(crossing_code(estimates, threshold, climbing) - 1, 16), 127)
+
+
+def search_step(amplitudes, threshold, climbing):
+    """Next step of the start search from the settled amplitudes measured so far.
+
+    Returns ("start", code) once two adjacent codes bracket the threshold,
+    and otherwise ("measure", code) with a code strictly between the highest
+    code measured below the threshold and the lowest one measured at it, so
+    every step narrows the bracket. A climbing start is the code below the
+    threshold; a falling start lies two codes above the last code below it,
+    or at 127.
+    """
+    if not amplitudes:
+        raise BenchError("the start search has no measured code")
+    low = [code for code in amplitudes if not reaches(amplitudes[code], threshold, climbing)]
+    high = [code for code in amplitudes if reaches(amplitudes[code], threshold, climbing)]
+    if low and high and max(low) > min(high):
+        raise BenchError(f"the settled amplitude falls from code {max(low)} ({amplitudes[max(low)]:.4f} Vpp) "
+                         f"to code {min(high)} ({amplitudes[min(high)]:.4f} Vpp) above it")
+    below = max(low) if low else 15
+    above = min(high) if high else 128
+    if not climbing and below == 127:
+        return "start", 127
+    if above == 16:
+        raise BenchError(f"code 16 already settles at {amplitudes[16]:.4f} Vpp, "
+                         f"at or above the start threshold of {threshold:.4f} Vpp")
+    if below == 127:
+        raise BenchError(f"code 127 settles at {amplitudes[127]:.4f} Vpp, "
+                         f"below the start threshold of {threshold:.4f} Vpp")
+    if above == below + 1:
+        return "start", below if climbing else min(below + START_OFFSET_LOW_Q, 127)
+    crossing = crossing_code(amplitudes, threshold, climbing)
+    source = min(amplitudes, key=lambda code: (abs(math.log(amplitudes[code] / threshold)), code))
+    target = crossing if not reaches(amplitudes[source], threshold, climbing) else crossing - 1
+    return "measure", min(max(target, below + 1), above - 1)
+
+
+def scaled_amplitude(amplitudes, threshold, code):
+    """Amplitude expected at code, scaled from the measured code nearest the threshold."""
+    source = min(amplitudes, key=lambda other: (abs(math.log(amplitudes[other] / threshold)), other))
+    return amplitudes[source] * table_units(code) / table_units(source)
+
+
+def settled_amplitude(first, second, span, q):
+    """Settled tank amplitude extrapolated from two rectified means.
+
+    first and second are pi times the rectified mean over two equal spans of
+    zero crossings, whose centres lie span apart.
+    """
+    if first <= 0 or second <= 0 or span <= 0:
+        raise BenchError(f"calibration means {first:g} and {second:g} over {span:g} s are unusable")
     envelope_tau = q / (math.pi * 4e6)
-    climbing = q >= HIGH_Q
-    lines = [
-        f"set code = {guess}",
-        f"set kick = {kick:.6f}",
-        "set start = -1",
-        "set done = 0",
-        "foreach phase " + " ".join(str(phase) for phase in range(1, CALIBRATION_PHASES + 1)),
-        "  if $done = 0",
-        "    let code = $code",
-        "    compose dtable values 0 0 1 1 3 3 7 7",
-        "    compose etable values 0 1 1 3 3 7 7 15",
-        "    compose ftable values 1 1 1 2 2 4 4 8",
-    ] + ["    " + line for line in code_levels("code", vdd)] + [
-        "    alter @v.xtank.vkick[pwl] = [ 0 $kick 4e-9 0 ]",
-        "    alter v.xtank.vkick dc = $kick",
-        f"    tran 5n {CALIBRATION_TIME} 0 10n",
-        "    let code = $code",
-        "    let vd = v(lc1) - v(lc2)",
-        "    let rectified = abs(vd)",
-    ] + [f"    meas tran cross{index} when vd=0 cross={crossing}"
-         for index, crossing in enumerate(CROSSINGS)] + [
-        "    meas tran mean_first avg rectified from=$&cross0 to=$&cross1",
-        "    meas tran mean_second avg rectified from=$&cross1 to=$&cross2",
-        "    meas tran reference avg v(xcore.vref) from=$&cross1 to=$&cross2",
-        "    let first = pi * mean_first",
-        "    let second = pi * mean_second",
-        "    let slope = (second - first) / ((cross2 - cross0) / 2)",
-        f"    let settled = second + {envelope_tau} * slope",
-        '    echo "calibration = $&code $&first $&second $&settled $&reference"',
-        "    compose units values " + " ".join(str(table_units(code)) for code in range(128)),
-        "    let lock = -1",
-    ]
-    if climbing:
-        lines += [
-            "    let other = 127",
-            "    while other >= 16",
-            f"      if {gain:.6f} * settled * units[other] / units[code] >= {low * (1 - START_MARGIN):.6f}",
-            "        let lock = other",
-            "      end",
-            "      let other = other - 1",
-            "    end",
-            "    let next = lock - 1",
-            "    if lock <= 16",
-            "      set done = 1",
-            "    end",
-            # the start's own amplitude must have been measured below the
-            # window by START_MARGIN, so a phase at lock is followed by one
-            # below it
-            "    if code = lock - 1",
-            f"      let start = lock + {START_OFFSET_HIGH_Q}",
-            '      set start = "$&start"',
-            "      set done = 1",
-            "    end",
-        ]
-    else:
-        lines += [
-            "    let other = 16",
-            "    while other <= 127",
-            f"      if {gain:.6f} * settled * units[other] / units[code] <= {high:.6f}",
-            "        let lock = other",
-            "      end",
-            "      let other = other + 1",
-            "    end",
-            "    let next = lock + 1",
-            "    if next > 127",
-            "      let next = 127",
-            "    end",
-            "    if lock < 16",
-            "      set done = 1",
-            "    end",
-            "    if code = lock or code = next",
-            f"      let start = lock + {START_OFFSET_LOW_Q}",
-            "      if start > 127",
-            "        let start = 127",
-            "      end",
-            '      set start = "$&start"',
-            "      set done = 1",
-            "    end",
-        ]
+    return second + envelope_tau * (second - first) / span
+
+
+def phase_lines(code, kick, vdd):
+    """Control lines of one calibration phase at code, started at kick Vpp."""
+    lines = [f"alter VC{pin} dc = {vdd if bit else 0}" for pin, bit in zip(CODE_PINS, code_bits(code))]
     lines += [
-        "    let kick = settled * units[next] / units[code] / 2",
-        '    set code = "$&next"',
-        '    set kick = "$&kick"',
-        "  end",
-        "end",
-        'echo "start = $start"',
+        f"alter @v.xtank.vkick[pwl] = [ 0 {kick / 2:.6f} 4e-9 0 ]",
+        f"alter v.xtank.vkick dc = {kick / 2:.6f}",
+        f"tran 5n {CALIBRATION_TIME} 0 10n",
+        "let vd = v(lc1) - v(lc2)",
+        "let rectified = abs(vd)",
+    ]
+    lines += [f"meas tran cross{index} when vd=0 cross={crossing}" for index, crossing in enumerate(CROSSINGS)]
+    lines += [
+        "meas tran mean_first avg rectified from=$&cross0 to=$&cross1",
+        "meas tran mean_second avg rectified from=$&cross1 to=$&cross2",
+        "meas tran reference avg v(xcore.vref) from=$&cross1 to=$&cross2",
+        'echo "calibration = $&cross0 $&cross1 $&cross2 $&mean_first $&mean_second $&reference"',
     ]
     return lines
+
+
+def phase_figures(text):
+    """(first, second, span, reference) from a phase's calibration line."""
+    for line in text.splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 7 and fields[0] == "calibration":
+            try:
+                cross0, cross1, cross2, mean_first, mean_second, reference = (float(field) for field in fields[1:])
+            except ValueError:
+                break
+            if not cross0 < cross1 < cross2:
+                raise BenchError(f"calibration zero crossings out of order: {cross0:g}, {cross1:g}, {cross2:g}")
+            return math.pi * mean_first, math.pi * mean_second, (cross2 - cross0) / 2, reference
+    raise BenchError("a calibration phase printed no figures")
 
 
 def calibration(workdir, vdd, q, trim, window, detector_gain, vref):
-    """Core and tank at fixed codes until the start code is found.
+    """Core and tank at fixed codes until two adjacent codes bracket the start.
 
     window gives the thresholds (high, low) in VDET - VREF at this corner,
-    and detector_gain and vref place the detector's first guess. Returns the
-    start code and the phases, each as (code, first, second, settled
-    amplitude, detector gain, reference level).
+    and detector_gain and vref place the detector's first guess. Each phase
+    is a transient of its own in one ngspice session, started clean at the
+    amplitude expected for its code. Returns the start code and the phases,
+    each as (code, first, second, settled amplitude, reference level).
     """
-    high, low = window
-    guess = start_for({code: detector_gain * hard_limit_vpp(code, q) for code in range(16, 128)},
-                      q, high, low)
-    kick = hard_limit_vpp(guess, q)
-    ties = [line for pin, bit in zip(CODE_PINS, code_bits(guess)) for line in (
+    threshold, climbing = start_threshold(q, window, detector_gain)
+    code = first_code(q, threshold, climbing)
+    kick = hard_limit_vpp(code, q)
+    ties = [line for pin, bit in zip(CODE_PINS, code_bits(code)) for line in (
         f"VC{pin} {pin}_src 0 dc {vdd if bit else 0}",
         f"RC{pin} {pin}_src {pin} 1k")]
     trim_bits = [(trim >> bit) & 1 for bit in range(5)]
@@ -442,26 +515,25 @@ def calibration(workdir, vdd, q, trim, window, detector_gain, vref):
         ".ic " + " ".join(detector_ic),
         ".control",
         "set num_threads=1",
-        "save v(lc1) v(lc2) " + " ".join(f"v({net})" for net in DETECTOR_NODES.values()),
+        "save v(lc1) v(lc2) v(xcore.vref)",
         "option reltol=2e-3",
-    ] + calibration_lines(guess, q, high, low, vdd, kick / 2, detector_gain) + [
-        "rusage time",
         ".endc", ".end", ""]
-    text = run_ngspice("\n".join(deck), workdir, "calibration")
+    amplitudes = {}
     phases = []
-    start = None
-    for line in text.splitlines():
-        fields = line.replace("=", " ").split()
-        if len(fields) == 6 and fields[0] == "calibration":
-            phases.append((int(float(fields[1])), *[float(field) for field in fields[2:]]))
-        elif len(fields) == 2 and fields[0] == "start":
-            start = int(float(fields[1]))
-    if not phases or start is None:
-        raise BenchError("the calibration run printed no amplitude or start code")
-    if start < 0:
-        raise BenchError("the calibration run found no start code: " + ", ".join(
-            f"code {code} settles at {settled:.4f} Vpp" for code, _, _, settled, _ in phases))
-    return start, phases
+    with Session("\n".join(deck), workdir, "calibration") as session:
+        for _ in range(CALIBRATION_PHASES):
+            first, second, span, reference = phase_figures(
+                session.command(phase_lines(code, kick, vdd), f"phase {len(phases) + 1} at code {code}"))
+            settled = settled_amplitude(first, second, span, q)
+            phases.append((code, first, second, settled, reference))
+            amplitudes[code] = settled
+            step, code = search_step(amplitudes, threshold, climbing)
+            if step == "start":
+                return code, phases
+            kick = scaled_amplitude(amplitudes, threshold, code)
+    raise BenchError(f"no two adjacent codes bracket the start threshold of {threshold:.4f} Vpp within "
+                     f"{CALIBRATION_PHASES} calibration phases: " + ", ".join(
+                         f"code {fixed} settles at {settled:.4f} Vpp" for fixed, _, _, settled, _ in phases))
 
 
 # ---------------------------------------------------------------------------
@@ -472,14 +544,37 @@ def update_period(q):
     return 3 * (envelope_tau + 2 * FILTER_TAU)
 
 
-RECORD = ["vd", "idd", "det", "cmp_hi", "cmp_lo"] + [f"c{bit}" for bit in range(7)]
+RECORD = ["vd", "idd"] + [f"c{bit}" for bit in range(7)]
+
+
+def update_grid(period):
+    """Reset release, settle time and first update instant of the logic."""
+    clock_period = period / UPDATE_CYCLES
+    release = clock_period / 4
+    return release, release + 4 * clock_period, release + FIRST_UPDATE_EDGES * clock_period
+
+
+def record_complete(entries):
+    """True once the updates hold a held code and two adjacent codes."""
+    if not any(held for _, _, _, held in entries):
+        return False
+    try:
+        measure.largest_step(entries)
+    except measure.MeasureError:
+        return False
+    return True
 
 
 def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
-    """The loop from the start code, started clean at start_vpp."""
+    """The loop from the start code, started clean at start_vpp.
+
+    The transient pauses just after each update and ends at the first one
+    after which the record holds a held code and a step between adjacent
+    codes, or after UPDATES updates.
+    """
     period = update_period(q)
+    release, settle, first = update_grid(period)
     clock_period = period / UPDATE_CYCLES
-    release = clock_period / 4
     stop = release + period * (UPDATES + 0.1)
     start_bits = [(start >> bit) & 1 for bit in range(7)]
     trim_bits = [(trim >> bit) & 1 for bit in range(5)]
@@ -510,23 +605,31 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
         ".ic " + " ".join(code_ic + detector_ic),
         ".control",
         "set num_threads=1",
-        "save v(lc1) v(lc2) v(xcore.vdet) v(xcore.vref) v(cmp_hi) v(cmp_lo) "
-        "v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(VDD)",
+        "save v(lc1) v(lc2) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(VDD)",
         "option reltol=2e-3",
         # ngspice drops trtol to 1 when XSPICE parts are present, which
         # triples the time points of the tank. The logic moves once an
         # update, so the analog default is restored.
         "set xtrtol=7",
-        f"tran 5n {stop} 0 10n",
-        "let vd = v(lc1) - v(lc2)",
-        "let idd = -i(VDD)",
-        "let det = v(xcore.vdet) - v(xcore.vref)",
-        "wrdata regulation.dat vd idd det v(cmp_hi) v(cmp_lo) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)",
-        "rusage time",
         ".endc", ".end", ""]
-    run_ngspice("\n".join(deck), workdir, "regulation", stop)
-    table = measure.read_wrdata(workdir / "regulation.dat", RECORD)
-    code = measure.decode_code([table[f"c{bit}"] for bit in range(7)], vdd / 2)
+    record = ["let vd = v(lc1) - v(lc2)", "let idd = -i(VDD)",
+              "wrdata regulation.dat vd idd v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6)"]
+
+    # pause after each update
+    with Session("\n".join(deck), workdir, "regulation") as session:
+        for index in range(UPDATES):
+            pause = first + (index + 0.03) * period
+            # A stop condition stays set until it is deleted, so each pause
+            # replaces the last one before the run resumes.
+            clear, run = ([], [f"tran 5n {stop} 0 10n"]) if index == 0 else (["delete all"], ["resume"])
+            session.command(clear + [f"stop when time > {pause:.9g}"] + run + record, f"update {index + 1}")
+            table = measure.read_wrdata(workdir / "regulation.dat", RECORD)
+            if table["time"][-1] < pause:
+                raise BenchError(f"the regulation run ended at {table['time'][-1]:g} s, before update {index + 1}")
+            code = measure.decode_code([table[f"c{bit}"] for bit in range(7)], vdd / 2)
+            entries = measure.update_amplitudes(table["time"], table["vd"], code, period, settle=settle, first=first)
+            if record_complete(entries):
+                break
     return table, code, period, release
 
 
@@ -549,19 +652,21 @@ def main():
     progress("detector and window at this corner")
     vdet_corner, vref_corner = detector_signal(workdir, trim_point=False)
     high, low = window_thresholds(workdir, vdet_corner, vref_corner, [trim], "corner_window",
-                                  trim_point=False)[trim]
+                                  trim_point=False, span=NEAR_SPAN)[trim]
     gain_corner = vdet_corner / TARGET_VPP
     print(f"window_low_mv = {low * 1e3:.2f}")
     print(f"window_high_mv = {high * 1e3:.2f}")
 
     progress("start code at this corner")
+    threshold, _ = start_threshold(q, (high, low), gain_corner)
+    print(f"start_threshold_vpp = {threshold:.4f}")
     start, phases = calibration(workdir, vdd, q, trim, (high, low), gain_corner, vref_corner)
     for phase, (fixed, first, second, settled, _) in enumerate(phases, start=1):
         print(f"calibration phase {phase} at code {fixed}: rectified {first:.4f} then {second:.4f} Vpp, "
               f"settled {settled:.4f} Vpp")
     print(f"calibration_phases = {len(phases)}")
     print(f"start_code = {start}")
-    fixed, _, _, settled, reference = phases[-1]
+    fixed, _, _, settled, reference = min(reversed(phases), key=lambda phase: abs(phase[0] - start))
     start_vpp = settled * table_units(start) / table_units(fixed)
     level = reference + gain_corner * start_vpp
     detector = {"f1": level, "vdet": level, "f2": reference, "vref": reference}
@@ -569,8 +674,7 @@ def main():
     progress(f"regulation from code {start}")
     table, code, period, release = regulation(workdir, vdd, q, trim, start, start_vpp, detector)
     time = table["time"]
-    settle = release + 4 * period / UPDATE_CYCLES
-    first = release + FIRST_UPDATE_EDGES * period / UPDATE_CYCLES
+    _, settle, first = update_grid(period)
     running = time >= settle
     changes = measure.code_changes(time[running], code[running])
     sequence = " ".join([str(start)] + [str(value) for _, value in changes])

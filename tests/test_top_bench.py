@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_top_bench.py : tests of the start code and coding table helpers
+# test_top_bench.py : tests of the start search and coding table helpers
 # ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -16,6 +16,23 @@ def amplitudes(scale=1.0):
     return {code: scale * 1.2 * bench.table_units(code) / bench.table_units(51) for code in range(16, 128)}
 
 
+def search(truth, threshold, climbing, first):
+    """Run the start search against known settled amplitudes; returns (start, codes measured)."""
+    measured = {}
+    code = first
+    for _ in range(bench.CALIBRATION_PHASES):
+        measured[code] = truth[code]
+        step, code = bench.search_step(measured, threshold, climbing)
+        if step == "start":
+            return code, list(measured)
+    raise AssertionError(f"no bracket after {list(measured)}")
+
+
+def compressed(code):
+    """Amplitude that moves half as fast as the unit count, 1.0413 Vpp at code 51."""
+    return 1.0413 * (bench.table_units(code) / bench.table_units(51)) ** 0.5
+
+
 # ---------------------------------------------------------------------------
 # Known answers
 # ---------------------------------------------------------------------------
@@ -24,16 +41,83 @@ def test_coding_table_units():
         [16, 31, 32, 64, 76, 128, 1984]
 
 
-def test_climb_starts_one_below_lock():
-    assert bench.start_for(amplitudes(), 100, high=1.3, low=1.19) == 50
+def test_climb_starts_below_the_bracket():
+    start, codes = search(amplitudes(), 1.19, True, 44)
+    assert start == 50
+    assert 50 in codes and 51 in codes
 
 
-def test_fall_starts_two_above_lock():
-    assert bench.start_for(amplitudes(), 5, high=1.21, low=1.1) == 53
+def test_fall_starts_at_the_first_code_above_the_window():
+    start, codes = search(amplitudes(), 1.21, False, 60)
+    assert start == 52
+    assert 51 in codes and 52 in codes
+
+
+def test_fall_at_the_top_of_the_range_starts_at_127():
+    assert search(amplitudes(0.001), 1.21, False, 120)[0] == 127
+    at_top = {code: 1.2 * bench.table_units(code) / bench.table_units(126) for code in range(16, 128)}
+    assert search(at_top, 1.21, False, 110)[0] == 127
 
 
 def test_amplitude_factor_of_two_moves_the_start():
-    assert bench.start_for(amplitudes(2.0), 100, high=1.3, low=1.19) < 40
+    assert search(amplitudes(2.0), 1.19, True, 44)[0] < 40
+
+
+def test_hot_corner_bracket():
+    """Settled amplitudes of the hot corner at Q 100, where the amplitude moves less than the current."""
+    truth = {code: compressed(code) for code in range(16, 128)}
+    truth.update({50: 1.0020, 51: 1.0413, 52: 1.1071})
+    start, codes = search(truth, 1.1068, True, 50)
+    assert start == 51
+    assert len(codes) <= 4
+
+
+def test_step_narrows_the_bracket_from_either_side():
+    truth = amplitudes()
+    assert bench.search_step({40: truth[40]}, 1.19, True) == ("measure", 51)
+    assert bench.search_step({60: truth[60]}, 1.19, True) == ("measure", 50)
+    # a prediction outside the bracket is pulled inside it
+    assert bench.search_step({49: 1.0, 51: 1.3}, 1.19, True) == ("measure", 50)
+
+
+def test_settled_amplitude_extrapolates_the_envelope():
+    tau = 100 / (3.14159265 * 4e6)
+    assert bench.settled_amplitude(1.0, 1.1, 2e-6, 100) == pytest.approx(1.1 + tau * 0.1 / 2e-6, rel=1e-6)
+    assert bench.settled_amplitude(1.1, 1.0, 2e-6, 100) < 1.0
+    assert bench.settled_amplitude(1.0, 1.0, 2e-6, 5) == pytest.approx(1.0)
+
+
+def test_start_threshold_sides():
+    threshold, climbing = bench.start_threshold(100, (0.2, 0.18), 0.15)
+    assert climbing and threshold == pytest.approx(0.18 * (1 - bench.START_MARGIN) / 0.15)
+    threshold, climbing = bench.start_threshold(5, (0.2, 0.18), 0.15)
+    assert not climbing and threshold == pytest.approx(0.2 / 0.15)
+
+
+def test_phase_figures_known_line():
+    text = "ngspice 9 -> echo\ncalibration = 1e-6 2e-6 4e-6 0.3 0.32 0.81\n"
+    first, second, span, reference = bench.phase_figures(text)
+    assert first == pytest.approx(3.14159265 * 0.3, rel=1e-6)
+    assert second == pytest.approx(3.14159265 * 0.32, rel=1e-6)
+    assert span == pytest.approx(1.5e-6)
+    assert reference == pytest.approx(0.81)
+
+
+def test_record_complete_needs_a_held_code_and_a_step():
+    climb = (1e-5, 50, 1.06, False)
+    held = (2e-5, 51, 1.13, True)
+    assert bench.record_complete([climb, held])
+    assert not bench.record_complete([climb])
+    assert not bench.record_complete([held])
+    assert not bench.record_complete([(1e-5, 50, 1.06, True), (2e-5, 50, 1.06, True)])
+    assert not bench.record_complete([(1e-5, 52, 1.06, False), (2e-5, 51, 1.13, True)])
+
+
+def test_update_grid_of_the_logic_clock():
+    release, settle, first = bench.update_grid(50e-6)
+    assert release == pytest.approx(0.25e-6)
+    assert settle == pytest.approx(4.25e-6)
+    assert first == pytest.approx(0.25e-6 + 53e-6)
 
 
 def test_update_period_follows_q():
@@ -48,11 +132,45 @@ def test_tank_parallel_resistance_at_q_100():
 # ---------------------------------------------------------------------------
 # Bad input
 # ---------------------------------------------------------------------------
-def test_no_code_reaches_the_window_fails():
-    with pytest.raises(bench.BenchError):
-        bench.start_for(amplitudes(0.01), 100, high=1.3, low=1.19)
+def test_no_code_reaches_the_threshold_fails():
+    with pytest.raises(bench.BenchError, match="code 127"):
+        search(amplitudes(0.01), 1.19, True, 120)
 
 
 def test_every_code_above_the_window_fails():
+    with pytest.raises(bench.BenchError, match="code 16"):
+        search(amplitudes(100.0), 1.19, False, 20)
+
+
+def test_amplitude_falling_with_code_fails():
+    with pytest.raises(bench.BenchError, match="falls"):
+        bench.search_step({50: 1.25, 52: 1.1}, 1.19, True)
+
+
+def test_no_measured_code_fails():
     with pytest.raises(bench.BenchError):
-        bench.start_for(amplitudes(100.0), 5, high=1.3, low=1.19)
+        bench.search_step({}, 1.19, True)
+
+
+def test_garbled_phase_line_fails():
+    with pytest.raises(bench.BenchError):
+        bench.phase_figures("calibration = 1e-6 2e-6 4e-6 0.3 nan(x) 0.81\n")
+    with pytest.raises(bench.BenchError):
+        bench.phase_figures("calibration = 4e-6 2e-6 1e-6 0.3 0.32 0.81\n")
+    with pytest.raises(bench.BenchError):
+        bench.phase_figures("no figures here\n")
+
+
+def test_unusable_means_fail():
+    with pytest.raises(bench.BenchError):
+        bench.settled_amplitude(0.0, 1.0, 2e-6, 100)
+
+
+def test_logic_missing_stops_before_simulating(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(bench, "LOGIC_IMAGE", tmp_path / "escdrv_ctrl.vvp")
+    with pytest.raises(bench.BenchError, match="make rtl"):
+        bench.deck_head("whole circuit", tmp_path, with_logic=True)
+    assert not (tmp_path / "escdrv_logic.sp").exists()
+    assert bench.deck_head("core alone", tmp_path)[0] == "* core alone"
