@@ -98,6 +98,7 @@ def first_time(time, values, level, after):
 def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     q = float(os.environ.get("SIGNOFF_Q", "100"))
+    bench.require_logic()
     density = noise_density(workdir, q)
     print(f"noise_a_per_rthz = {density:.4e}")
     table = startup(workdir, q, density)

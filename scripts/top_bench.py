@@ -60,6 +60,10 @@ CALIBRATION_PHASES = 8
 # regulation run then held at Q 100 and fast, so a climbing start must be
 # estimated at least this far below the window's lower edge.
 START_MARGIN = 0.04
+# The settled amplitudes near lock were 0.86 to 0.94 of the hard limit
+# estimate at Q 5 and 100, tt and hot. The factor places the first phase
+# only; the search itself needs no such figure.
+HARD_LIMIT_FACTOR = 0.9
 CROSSINGS = (7, 17, 27)
 # Sweep span of the window thresholds next to the trim and at the corner,
 # relative to the detector signal at 1.2 Vpp; a comparator that does not
@@ -85,16 +89,23 @@ def progress(message):
 # ---------------------------------------------------------------------------
 # ngspice
 # ---------------------------------------------------------------------------
+def require_logic():
+    """Stop unless the compiled logic exists.
+
+    d_cosim only warns when its image is missing and then runs with every
+    output low, so a bench that runs the logic checks before it simulates.
+    """
+    if not LOGIC_IMAGE.is_file():
+        raise BenchError(f"{LOGIC_IMAGE} is missing; build it with make rtl")
+
+
 def deck_head(title, workdir, with_logic=False):
     lines = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".include {ROOT / 'circuits' / name}" for name in BLOCKS]
     lines += [f".include {ROOT / 'benches' / name}" for name in BENCH_PARTS]
     if with_logic:
-        # d_cosim only warns when the compiled logic is missing and then runs
-        # with every output low, so the run is stopped here instead.
-        if not LOGIC_IMAGE.is_file():
-            raise BenchError(f"{LOGIC_IMAGE} is missing; build it with make rtl")
+        require_logic()
         logic = (ROOT / "benches" / "escdrv_logic.sp").read_text().replace("$ROOT", str(ROOT))
         path = workdir / "escdrv_logic.sp"
         path.write_text(logic)
@@ -391,8 +402,8 @@ def crossing_code(amplitudes, threshold, climbing):
 
 
 def first_code(q, threshold, climbing):
-    """First code of the search, the last one below the threshold at a hard limit."""
-    estimates = {code: hard_limit_vpp(code, q) for code in range(16, 128)}
+    """First code of the search, the last one below the threshold by the hard limit estimate."""
+    estimates = {code: HARD_LIMIT_FACTOR * hard_limit_vpp(code, q) for code in range(16, 128)}
     return min(max(crossing_code(estimates, threshold, climbing) - 1, 16), 127)
 
 
@@ -495,7 +506,7 @@ def calibration(workdir, vdd, q, trim, window, detector_gain, vref):
     """
     threshold, climbing = start_threshold(q, window, detector_gain)
     code = first_code(q, threshold, climbing)
-    kick = hard_limit_vpp(code, q)
+    kick = HARD_LIMIT_FACTOR * hard_limit_vpp(code, q)
     ties = [line for pin, bit in zip(CODE_PINS, code_bits(code)) for line in (
         f"VC{pin} {pin}_src 0 dc {vdd if bit else 0}",
         f"RC{pin} {pin}_src {pin} 1k")]
@@ -640,6 +651,7 @@ def main():
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     q = float(os.environ.get("SIGNOFF_Q", "20"))
+    require_logic()
 
     progress("trim of the window at 27 C")
     vdet_target, vref_target = detector_signal(workdir)

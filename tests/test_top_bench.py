@@ -174,3 +174,20 @@ def test_logic_missing_stops_before_simulating(tmp_path, monkeypatch):
         bench.deck_head("whole circuit", tmp_path, with_logic=True)
     assert not (tmp_path / "escdrv_logic.sp").exists()
     assert bench.deck_head("core alone", tmp_path)[0] == "* core alone"
+
+
+def no_simulation(*args, **kwargs):
+    raise AssertionError("ngspice was started without the compiled logic")
+
+
+@pytest.mark.parametrize("bench_name", ["top_bench", "startup_bench"])
+def test_bench_without_logic_stops_before_any_simulation(tmp_path, monkeypatch, bench_name):
+    module = __import__(bench_name)
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_Q", "100"),
+                        ("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(bench, "LOGIC_IMAGE", tmp_path / "escdrv_ctrl.vvp")
+    monkeypatch.setattr(bench, "run_ngspice", no_simulation)
+    monkeypatch.setattr(bench, "Session", no_simulation)
+    with pytest.raises(bench.BenchError, match="make rtl"):
+        module.main()
