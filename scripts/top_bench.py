@@ -414,8 +414,8 @@ def search_step(amplitudes, threshold, climbing):
     and otherwise ("measure", code) with a code strictly between the highest
     code measured below the threshold and the lowest one measured at it, so
     every step narrows the bracket. A climbing start is the code below the
-    threshold; a falling start lies two codes above the last code below it,
-    or at 127.
+    threshold, and a falling start the code above it, or 127 when even that
+    code stays below it.
     """
     if not amplitudes:
         raise BenchError("the start search has no measured code")

@@ -191,3 +191,50 @@ def test_bench_without_logic_stops_before_any_simulation(tmp_path, monkeypatch, 
     monkeypatch.setattr(bench, "Session", no_simulation)
     with pytest.raises(bench.BenchError, match="make rtl"):
         module.main()
+
+
+class FakeSession:
+    """Answers each calibration phase with a known settled amplitude."""
+
+    def __init__(self, truth):
+        self.truth = truth
+        self.codes = []
+        self.by_bits = {tuple(bench.code_bits(code)): code for code in range(16, 128)}
+
+    def __call__(self, deck, workdir, name):
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *args):
+        return False
+
+    def command(self, lines, label):
+        levels = {line.split()[1][2:]: float(line.split()[-1]) for line in lines if line.startswith("alter VC")}
+        code = self.by_bits[tuple(int(levels[pin] > 0) for pin in bench.CODE_PINS)]
+        self.codes.append(code)
+        mean = self.truth(code) / 3.141592653589793
+        return f"calibration = 1e-6 2e-6 3e-6 {mean} {mean} 0.8\n"
+
+
+def calibrate(tmp_path, monkeypatch, truth, q=100):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    fake = FakeSession(truth)
+    monkeypatch.setattr(bench, "Session", fake)
+    # window 1.14 to 1.26 Vpp at a detector gain of 0.15
+    start, phases = bench.calibration(tmp_path, 1.8, q, 15, (0.189, 0.171), 0.15, 0.8)
+    return start, fake.codes
+
+
+def test_calibration_brackets_the_start(tmp_path, monkeypatch):
+    start, codes = calibrate(tmp_path, monkeypatch, lambda code: 1.2 * bench.table_units(code) / 76)
+    assert start == 49
+    assert codes[-2:] in ([49, 50], [50, 49])
+
+
+def test_calibration_without_a_bracket_names_the_codes(tmp_path, monkeypatch):
+    # an amplitude that hardly moves with the code walks one code a phase
+    with pytest.raises(bench.BenchError, match=r"8 calibration phases: code \d+ settles at"):
+        calibrate(tmp_path, monkeypatch, lambda code: 0.9 * (1 + 0.002 * (code - 16)))
