@@ -35,6 +35,8 @@ COIL_H = 10e-6
 OSC_F = 316e-12
 PAD_F = 5e-12
 FILTER_TAU = 2e-6
+DETECTOR_GUESS_V = 0.19
+DETECTOR_SETTLED = 2e-3
 UPDATE_CYCLES = 50
 # The counter starts on the third clock edge out of reset, after the two
 # synchroniser flops of EN, so the first update comes this many edges in.
@@ -232,11 +234,23 @@ def figure(text, name):
 # ---------------------------------------------------------------------------
 # Trim of the window centre at 27 C and 1.8 V
 # ---------------------------------------------------------------------------
+def settled_level(early, late):
+    """The later of two mean detector levels, if it agrees with the earlier one."""
+    for value in (early, late):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"detector level {value} V is not a positive number")
+    if abs(late / early - 1) > DETECTOR_SETTLED:
+        raise BenchError(f"the detector had not settled ({1e3 * early:.3f} then {1e3 * late:.3f} mV)")
+    return late
+
+
 def detector_signal(workdir, trim_point=True):
     """VDET - VREF and VREF with a 1.2 Vpp, 4 MHz differential input.
 
     At the trim point the supply and temperature are 1.8 V and 27 C;
-    otherwise they are the corner's own.
+    otherwise they are the corner's own. Both filter sections start near
+    their level and are read after 32 us, because from VDET = VREF the
+    slower pole (about 3.3 us) left the reading 0.7 to 2.1 % low at 20 us.
     """
     vdd = TRIM_VDD if trim_point else float(os.environ["SIGNOFF_VDD"])
     amplitude = TARGET_VPP / 4
@@ -256,8 +270,10 @@ def detector_signal(workdir, trim_point=True):
         f"CP2 lc2 0 {PAD_F}",
         "XBIAS vdd 0 iref ib_dac ib_ref ib_rect ib_wcmp escdrv_bias",
         "RDAC vdd ib_dac 1Meg",
+        "RWCMP vdd ib_wcmp 1Meg",
         "XREF vdd 0 ib_ref vmid vmid escdrv_refbuf",
         "XRECT vdd 0 en ib_rect lc1 lc2 vdet vref escdrv_rect",
+        f".ic v(vdet)={{vdd/2 + {DETECTOR_GUESS_V}}} v(xrect.f1)={{vdd/2 + {DETECTOR_GUESS_V}}}",
         ".control",
         "set num_threads=1",
     ]
@@ -265,15 +281,18 @@ def detector_signal(workdir, trim_point=True):
         deck.append(f"option temp={TRIM_TEMP}")
     deck += [
         "save v(vdet) v(vref)",
-        "tran 5n 20u 0 5n",
+        "tran 5n 40u 0 5n",
         "let vdiff = v(vdet) - v(vref)",
-        "meas tran det avg vdiff from=16u to=20u",
-        "meas tran ref avg v(vref) from=16u to=20u",
-        'echo "vdet_target = $&det"',
+        "meas tran early avg vdiff from=24u to=32u",
+        "meas tran late avg vdiff from=32u to=40u",
+        "meas tran ref avg v(vref) from=32u to=40u",
+        'echo "level_early = $&early"',
+        'echo "level_late = $&late"',
         'echo "vref_target = $&ref"',
         ".endc", ".end", ""]
     text = run_ngspice("\n".join(deck), workdir, "trim_detector" if trim_point else "corner_detector")
-    return figure(text, "vdet_target"), figure(text, "vref_target")
+    level = settled_level(figure(text, "level_early"), figure(text, "level_late"))
+    return level, figure(text, "vref_target")
 
 
 def window_thresholds(workdir, vdet_target, vref, codes, name="trim_window", trim_point=True, span=0.3):

@@ -238,3 +238,17 @@ def test_calibration_without_a_bracket_names_the_codes(tmp_path, monkeypatch):
     # an amplitude that hardly moves with the code walks one code a phase
     with pytest.raises(bench.BenchError, match=r"8 calibration phases: code \d+ settles at"):
         calibrate(tmp_path, monkeypatch, lambda code: 0.9 * (1 + 0.002 * (code - 16)))
+
+
+# ---------------------------------------------------------------------------
+# Settled detector level
+# ---------------------------------------------------------------------------
+def test_settled_level_is_the_later_mean():
+    assert bench.settled_level(0.1900, 0.1901) == 0.1901
+    assert bench.settled_level(0.1901, 0.1900) == 0.1900
+
+
+@pytest.mark.parametrize("early, late", [(0.185, 0.19), (0.19, 0.185), (0.19, float("nan")), (0.19, -0.19), ("x", 0.19)])
+def test_unsettled_or_garbled_level_fails(early, late):
+    with pytest.raises(bench.BenchError):
+        bench.settled_level(early, late)

@@ -57,20 +57,6 @@ def test_drift_refuses_a_missing_centre(trim, corner):
 
 
 # ---------------------------------------------------------------------------
-# Settled detector level
-# ---------------------------------------------------------------------------
-def test_settled_level_is_the_later_mean():
-    assert drift.settled_level(0.1900, 0.1901) == 0.1901
-    assert drift.settled_level(0.1901, 0.1900) == 0.1900
-
-
-@pytest.mark.parametrize("early, late", [(0.185, 0.19), (0.19, 0.185), (0.19, float("nan")), (0.19, -0.19), ("x", 0.19)])
-def test_unsettled_or_garbled_level_fails(early, late):
-    with pytest.raises(drift.MeasureError):
-        drift.settled_level(early, late)
-
-
-# ---------------------------------------------------------------------------
 # Bench entry
 # ---------------------------------------------------------------------------
 def test_bench_without_its_environment_fails(monkeypatch):
