@@ -464,3 +464,47 @@ high, of the opposite sign to the -0.93 % of entry 44, which the unsettled trim 
 explains. A trim target raised by the mean of these figures would leave about 0.3 % either
 way over Q; it is not applied, because the window has the margin. These were runs made by
 hand on copies of the top bench's decks and are not kept in the project.
+
+46 Start search ended by its phase count at the hot corner
+==========================================================
+
+At ss, 1.62 V, 125 C and Q 100 the calibration measured codes 50, 51, 52 and 51 (1.0020,
+1.0413, 1.1071 and 1.0413 Vpp) against a threshold of 1.1068 Vpp and stopped after its four
+phases with no start code, so function, window_margin and supply_current were not measured
+there. Each phase scaled its own amplitude to the neighbours by unit count, and at Q 100 the
+amplitude moves less than the current, so the predicted lock alternated between 51 and 52.
+The search now keeps the highest code measured below the threshold and the lowest at or
+above it, and measures only codes between them until the two are adjacent. It fails after
+eight phases, with every code and amplitude in its message.
+
+47 Top bench run time
+=====================
+
+The top run took up to 526 CPU s at Q 100 and 390 s at Q 5. The regulation run now pauses
+after each update and ends at the first update after which the record holds a held code and
+a step between adjacent codes, or after three updates. A Q 5 run starts at the first code
+measured above the window. The calibration phases run in one ngspice session, are 3.6 us
+long, and the window sweeps next to the trim span 15 % either way. At tt a run went from 352
+to 278 s at Q 100 and from 297 to 229 s at Q 5 (lone ``signoff sim`` runs on a machine that
+was running other benches). A 20 ns maximum time step made the regulation slower, because
+the solver then cut its step more often, so it stays at 10 ns.
+
+48 Missing compiled logic
+=========================
+
+With build/rtl/escdrv_ctrl.vvp missing, d_cosim only warned ("Unable to open input file"),
+and the run went on with every code line low. The start-up bench failed three minutes later
+with "the signal never reached 0.1". The top and start-up benches now stop before their
+first simulation and name ``make rtl``.
+
+49 Calibration follows its start amplitude
+==========================================
+
+At tt and Q 100 a calibration phase at code 51 settled at 1.0949 Vpp when started at
+1.086 Vpp, and at 1.1302 Vpp when started at 1.115 Vpp; the regulation run then read
+1.1285 Vpp there. The extrapolated envelope carries part of its start, so a climbing start
+estimated 4 % below the window can lie only about 1.4 % below it. At fast and Q 5, code 122
+read 1.2692 Vpp after a clean start, above the window, and the loop held 121 at +1.25 %,
+where the run of the old search held 122 at +5.42 %. A phase whose settled amplitude lies
+more than about 1.5 % from its start could be repeated, at about 15 CPU s a phase. It is
+open.
