@@ -62,4 +62,6 @@ XINB 0 db txb escdrv_gmdrv_input
 * solution converge without gmin stepping (33 iterations a point at tt
 * against 267); they are released before it converges.
 .nodeset v(xdac.vgp)=1.133 v(ibdac)=0.742 v(xdac.vcas)=0.800 v(xdac.vu)=0.578
-.nodeset v(xdac.aref)=1.308 v(da)=0.493 v(db)=0.493
+.nodeset v(xdac.aref)=1.286 v(da)=0.493 v(db)=0.493
+.nodeset v(xdac.vr)=0.748 v(xdac.rz)=0.748 v(xdac.tail)=0.255 v(xdac.tailb)=0.253
+.nodeset v(xdac.n3)=1.235 v(xdac.n4)=1.223 v(xdac.n5)=0.632

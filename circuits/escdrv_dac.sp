@@ -44,9 +44,9 @@ XPB  MB   ON   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.
 
 .ends escdrv_dac_switch
 
-.subckt escdrv_dac VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB
+.subckt escdrv_dac VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB AMPB=8 AMPTW=7 AMPRL=215 AMPCW=100 AMPHW=4
 
-XARRAY VDD VSS IBIAS VGP AREF VGP P0 P1 P2
+XARRAY VDD VSS IBIAS VGP AREF VR P0 P1 P2
 + AF0 AF1 AF2 AF3 AF4 AF5 AF6 AE0 AE1 AE2 AE3
 + BF0 BF1 BF2 BF3 BF4 BF5 BF6 BE0 BE1 BE2 BE3 escdrv_dac_array
 
@@ -62,7 +62,32 @@ XVN1 VU   VU   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8
 XVN2 VCAS VU   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
 XVD  VCAS VCAS VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit W/L at four units' current
 XCVC VDD  VCAS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds VCAS while group drains swing
-XRCAS VGP VCAS AREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 $ reference cascode, four fingers as in the groups
+XRCAS VR VCAS AREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 $ reference cascode, four fingers as in the groups
+
+* ---------------------------------------------------------------------------
+* Reference amplifier
+* ---------------------------------------------------------------------------
+XAT0 TAIL  IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standby tail
+XAT1 TAILB IBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w={AMPTW} l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ enabled tail
+XATS TAIL ENI  TAILB VSS sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+XA1  N3   IBIAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input
+XA2  N4   VR    TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input
+XA3  N3   N3    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load
+XA4  N4   N4    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load
+XA5  N5   N3    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy
+XA6  N5   N5    VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
+XAO  VGP  N4    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 m={AMPB} $ out
+XAS  VGP  N5    VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 m={AMPB} $ sink
+XHB  HP   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helper bias
+XHP  HP   HP    VDD  VDD sky130_fd_pr__pfet_01v8     w=1  l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ helper bias diode
+XH1  HX   VR    VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low detect
+XH2  HX   HP    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low detect load
+XH3  HY   VR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high detect
+XH4  HY   HP    VDD  VDD sky130_fd_pr__pfet_01v8     w=1  l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high detect load
+XHD  VGP  HX    VSS  VSS sky130_fd_pr__nfet_01v8     w={AMPHW} l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-down
+XHU  VGP  HY    VDD  VDD sky130_fd_pr__pfet_01v8     w={AMPHW} l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up
+XRZ  VR   RZ   VSS sky130_fd_pr__res_high_po w=0.35 l={AMPRL}
+XCZ  RZ   VSS  sky130_fd_pr__cap_mim_m3_1 w={AMPCW} l={AMPCW}
 
 * ---------------------------------------------------------------------------
 * Enable buffer
@@ -76,9 +101,9 @@ XENN2 ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 * Prescaler steering
 * ---------------------------------------------------------------------------
 
-XSTEER0 VDD VSS D0 P0 VGP escdrv_dac_steer
-XSTEER1 VDD VSS D1 P1 VGP escdrv_dac_steer
-XSTEER2 VDD VSS D2 P2 VGP escdrv_dac_steer
+XSTEER0 VDD VSS D0 P0 VR escdrv_dac_steer
+XSTEER1 VDD VSS D1 P1 VR escdrv_dac_steer
+XSTEER2 VDD VSS D2 P2 VR escdrv_dac_steer
 
 * ---------------------------------------------------------------------------
 * Output switches
