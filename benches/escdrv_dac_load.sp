@@ -58,10 +58,13 @@ XINA 0 da txa escdrv_gmdrv_input
 XINB 0 db txb escdrv_gmdrv_input
 
 * Under signoff's HSPICE compatibility every point of a dc sweep is solved
-* from scratch. These guesses, the bias nodes at code 16 and tt, let that
-* solution converge without gmin stepping (33 iterations a point at tt
-* against 267); they are released before it converges.
-.nodeset v(xdac.vgp)=1.133 v(ibdac)=0.742 v(xdac.vcas)=0.800 v(xdac.vu)=0.578
-.nodeset v(xdac.aref)=1.286 v(da)=0.493 v(db)=0.493
-.nodeset v(xdac.vr)=0.748 v(xdac.rz)=0.748 v(xdac.tail)=0.255 v(xdac.tailb)=0.253
-.nodeset v(xdac.n3)=1.235 v(xdac.n4)=1.223 v(xdac.n5)=0.632
+* from scratch. These guesses, the bias nodes at code 16 and slow, let that
+* solution converge mostly without gmin stepping; they are released before it
+* converges. The reference amplifier's loop needs them within about 20 mV of
+* the solution at slow, so they are taken there, where the sweep is hardest.
+* AREF is set 30 mV below its slow value, which lets the hot corner converge
+* without gmin stepping too.
+.nodeset v(xdac.vgp)=0.777 v(ibdac)=0.776 v(xdac.vcas)=0.497 v(xdac.vu)=0.642
+.nodeset v(xdac.aref)=1.180 v(da)=0.573 v(db)=0.573
+.nodeset v(xdac.vr)=0.777 v(xdac.rz)=0.777 v(xdac.tail)=0.219 v(xdac.tailb)=0.217
+.nodeset v(xdac.n3)=0.855 v(xdac.n4)=0.853 v(xdac.n5)=0.692

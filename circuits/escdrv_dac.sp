@@ -44,7 +44,7 @@ XPB  MB   ON   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.
 
 .ends escdrv_dac_switch
 
-.subckt escdrv_dac VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB AMPB=8 AMPTW=7 AMPRL=215 AMPCW=100 AMPHW=4
+.subckt escdrv_dac VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB
 
 XARRAY VDD VSS IBIAS VGP AREF VR P0 P1 P2
 + AF0 AF1 AF2 AF3 AF4 AF5 AF6 AE0 AE1 AE2 AE3
@@ -67,27 +67,52 @@ XRCAS VR VCAS AREF VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145
 * ---------------------------------------------------------------------------
 * Reference amplifier
 * ---------------------------------------------------------------------------
-XAT0 TAIL  IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standby tail
-XAT1 TAILB IBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w={AMPTW} l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ enabled tail
-XATS TAIL ENI  TAILB VSS sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-XA1  N3   IBIAS TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input
-XA2  N4   VR    TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input
-XA3  N3   N3    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load
-XA4  N4   N4    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load
-XA5  N5   N3    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy
-XA6  N5   N5    VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode
-XAO  VGP  N4    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 m={AMPB} $ out
-XAS  VGP  N5    VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 m={AMPB} $ sink
-XHB  HP   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ helper bias
-XHP  HP   HP    VDD  VDD sky130_fd_pr__pfet_01v8     w=1  l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ helper bias diode
-XH1  HX   VR    VSS  VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low detect
-XH2  HX   HP    VDD  VDD sky130_fd_pr__pfet_01v8     w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ low detect load
-XH3  HY   VR    VSS  VSS sky130_fd_pr__nfet_01v8     w=1  l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high detect
-XH4  HY   HP    VDD  VDD sky130_fd_pr__pfet_01v8     w=1  l=4  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high detect load
-XHD  VGP  HX    VSS  VSS sky130_fd_pr__nfet_01v8     w={AMPHW} l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-down
-XHU  VGP  HY    VDD  VDD sky130_fd_pr__pfet_01v8     w={AMPHW} l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pull-up
-XRZ  VR   RZ   VSS sky130_fd_pr__res_high_po w=0.35 l={AMPRL}
-XCZ  RZ   VSS  sky130_fd_pr__cap_mim_m3_1 w={AMPCW} l={AMPCW}
+* The amplifier drives VGP and holds the reference cascode's drain VR, and with
+* it every prescaler drain, at the prescaler gate voltage IBIAS. The reference
+* units then see the output units' drain conditions at every D and corner, and
+* VGP no longer depends on the reference's own small gm to recover when EN
+* connects the groups.
+
+* tail, raised while EN is high
+XAT0 TAIL  IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=2  l=20 ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 0.5 uA, one prescaler unit's density
+XAT1 TAILB IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=7  l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 3.5 uA more while enabled
+XATS TAIL  ENI   TAILB VSS sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops under 10 mV at 3.5 uA
+
+* input pair and loads
+XA1  N3    IBIAS TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, leaves the tail 0.2 V at slow
+XA2  N4    VR    TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XA1
+XA3  N3    N3    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ diode load keeps the gate pole above 10 MHz
+XA4  N4    N4    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ as XA3
+XA5  N5    N3    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1 copy of XA3
+XA6  N5    N5    VSS   VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ sink mirror diode
+
+* push-pull output
+* Each side mirrors its load eight times, so VGP can be driven with up to 32 uA
+* (eight times the tail) against 16 uA of quiescent current.
+XAO  VGP   N4    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  m=8 $ 8:1 from XA4
+XAS  VGP   N5    VSS   VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  m=8 $ 8:1 from XA6
+
+* large-error drive
+* A code change while EN is low needs VGP to move by up to 0.4 V with the
+* standby tail alone. Two comparators on VR turn on an extra pull-down when VR
+* falls about 0.1 V below IBIAS and an extra pull-up when it rises about 0.1 V
+* above, and both stay off near balance. They are kept weak because a strong
+* pair charged the zero capacitor and made VGP ring at tt.
+XHB  HP    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=20 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 0.5 uA
+XHP  HP    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=1    l=4  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ load bias diode
+XH1  HX    VR    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=20 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 0.5 uA at balance, twice its load
+XH2  HX    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.5  l=4  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA
+XH3  HY    VR    VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=20 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 0.25 uA at balance, half its load
+XH4  HY    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=1    l=4  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 0.5 uA
+XHD  VGP   HX    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
+XHU  VGP   HY    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
+
+* loop zero
+* VR is a high-impedance node, so the loop has two integrators (VGP and VR).
+* The series 200 kohm and 20 pF give a zero at 40 kHz, below the 70 kHz to
+* 1.6 MHz crossing over D, EN and corners.
+XRZ  VR    RZ    VSS sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kohm
+XCZ  RZ    VSS       sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 
 * ---------------------------------------------------------------------------
 * Enable buffer
