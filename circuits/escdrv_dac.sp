@@ -110,7 +110,7 @@ XHU  VGP   HY    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2  ad=0.122 as=0
 * loop zero
 * VR is a high-impedance node, so the loop has two integrators (VGP and VR).
 * The series 200 kohm and 20 pF give a zero at 40 kHz, below the 70 kHz to
-* 1.6 MHz crossing over D, EN and corners.
+* 1.1 MHz crossing over D, EN and corners.
 XRZ  VR    RZ    VSS sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kohm
 XCZ  RZ    VSS       sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 
