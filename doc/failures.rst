@@ -192,8 +192,13 @@ array, tt, slow and fast):
    single-stage version could not pull VCAS below 0.44 V at slow. Every code of the DC
    sweep then needed gmin stepping, and one run took 140 to 200 s of CPU against a
    budget of 20 s, so it was not kept.
+4. An amplifier that holds the reference cascode's drain and the prescaler drains at the
+   prescaler gate voltage and drives VGP, so the reference is no longer diode-connected
+   through its cascode: 3.215, 3.195, 3.220 and 3.216 % at tt, slow, hot and fast (dac
+   bench, extracted array, 10 to 15 s of CPU a run). This design is kept, and the row is
+   met.
 
-The cause is the low-Vt unit at ff and 125 C. At D = 0 its source-gate voltage is
+The cause of the first three misses is the low-Vt unit at ff and 125 C. At D = 0 its source-gate voltage is
 0.35 V, less than its own saturation voltage plus that of the reference cascode, so
 the cascode in the diode-connected reference leaves saturation and the reference units
 sit at another drain voltage than the output units. The prescaler drains also follow
@@ -508,3 +513,36 @@ read 1.2692 Vpp after a clean start, above the window, and the loop held 121 at 
 where the run of the old search held 122 at +5.42 %. A phase whose settled amplitude lies
 more than about 1.5 % from its start could be repeated, at about 15 CPU s a phase. It is
 open.
+
+50 Tail settling after EN
+=========================
+
+The tail current settled 3.8 to 6.3 us after EN, and start-up at Q 5 took 9.6 us at hot. Two
+things held it up. When EN connects the groups, each parked group goes from VDS near zero into
+saturation, and its gate charge kicked VGP down by 112 mV, which the diode-connected reference
+recovered only through the gm of four units into more than 100 pF of gate. The start-up bench
+also sets the code from reset to 127 0.8 us before EN, so VGP must first fall about 0.4 V, and
+the old reference was still slewing at the EN edge. VGP is now driven by the reference
+amplifier of entry 19. The tail settles within 1.27 us and start-up takes at most 3.22 us at
+the four corners, at Q 5 and Q 100.
+
+51 Reference amplifier first cuts
+=================================
+
+The first cuts of the VGP reference amplifier failed as follows (start-up bench and
+transients of the DAC alone, by hand).
+
+- A single-sided output, an 8:1 pull-up against a fixed 8 uA sink with a 2 uA tail, could
+  pull VGP up with only about 8 uA. VGP overshot to 0.81 V and settled after 5 us at tt. The
+  output now pushes and pulls, and EN raises the tail from 0.5 to 4 uA.
+- With 0.5 uA of tail alone before EN, VGP was still slewing from the code change at the EN
+  edge, and hot at Q 5 gave a tail settling time of 2.1 us. Two small comparators on VR now
+  switch a weak pull-down or pull-up on VGP while VR is about 0.1 V off balance. Both are off
+  at balance.
+- A strong large-error drive (w 4 um, L 0.5 um) charged the loop's 20 pF zero capacitor and
+  made VGP ring. At tt ITA swung from 0.6 to 1.0 V for the whole run, and at slow ngspice
+  stopped with "timestep too small". The drive devices are now 0.42 um x 2 um.
+- The amplifier loop makes Newton fail in the dac bench's dc sweep unless the guesses are
+  close. At slow the tt guesses needed 113 gmin steppings and 85 CPU s. The guesses are now
+  the slow corner's at code 16, with AREF 30 mV low so that hot converges too, and a run
+  takes 10 to 15 s at every corner.
