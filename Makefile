@@ -12,7 +12,7 @@ VVP      := build/rtl/escdrv_ctrl.vvp
 GDS      := build/layout/escdrv_dac_array.gds
 REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
-BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window
+BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window window_drift
 
 .PHONY: all setup rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
 .PHONY: sweeps sweep-q sweep-temp plots model-lock
@@ -65,7 +65,7 @@ layout-png: $(GDS)
 dac: rtl layout
 	$(SIM) dac --corner $(CORNER) --samples 0
 
-startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window: rtl layout
+startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift: rtl layout
 	$(SIM) $@ --corner $(CORNER)
 
 top: rtl layout

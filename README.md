@@ -41,6 +41,13 @@ from its output, and an off group's cascode drain is parked at VDD, so the off N
 negative gate-source voltage and leaks nothing at 125 C. The cascode bias follows the unit
 current through a copy of four units.
 
+The array's gate line VGP is driven by a reference amplifier in `escdrv_dac`. It holds the
+drain of the reference cascode and the drains of the prescaler units at the prescaler's own
+gate voltage, so the reference units sit at the output units' drain voltage at every D and
+corner, and it absorbs the charge that the groups kick into VGP when EN connects them. Two
+small comparators on the amplifier's input switch a weak pull-up or pull-down onto VGP while
+the error is large, for example after the code changes, and are off at balance.
+
 ## 2 Application circuit
 
 The tank is the classical configuration of "LC Oscillator Driver for Safety Critical
@@ -142,12 +149,10 @@ recorded in doc/crossed_corners.rst.
 
 ## 4 Use
 
-The benches need ngspice with d_cosim, Icarus Verilog, the sky130A PDK and signoff (section 4).
-The Python packages are installed once:
-
-```
-python3 -m pip install numpy pytest matplotlib
-```
+The benches need ngspice with d_cosim, Icarus Verilog, the sky130A PDK and signoff (section 5).
+`make demo` and `make test` first run `make setup`, which installs the Python packages of
+requirements.txt with pip and stops if a simulator or signoff is missing, so these two
+commands are the whole set-up on a fresh machine:
 
 ```
 make demo     # whole circuit at typical, Q 20: code sequence, amplitude, supply current, build/demo.png
@@ -160,15 +165,15 @@ the plot was written.
 `make -j 3 sweeps` runs the top bench at tt for Q 5, 10, 20, 50 and 100 at 27 C and for Q 5 and
 100 at -40 C and 125 C, one signoff command a run, and prints their figures with
 `scripts/sweep_table.py` (doc/transistor_sweeps.rst). `make plots` runs the dac bench with 30
-samples at tt, slow and fast and the startup bench at Q 5 and 100, and draws the DAC step,
+samples at tt, slow, hot and fast and the startup bench at Q 5 and 100, and draws the DAC step,
 start-up and supply current plots in doc/ from those runs and the sweep runs. Both stay outside
 CI, and the sweeps take about an hour of CPU time.
 
 `make dac`, `make startup`, `make refbuf`, `make cmloop`, `make top`, `make gmdrv_char`,
-`make det_char`, `make wcmp_loop` and `make wcmp_window` run one bench at one corner
+`make det_char`, `make wcmp_loop`, `make wcmp_window` and `make window_drift` run one bench at one corner
 (`CORNER=tt` by default). `make layout` draws the array into build/layout and writes its
 merged extraction there (`make array-netlist` alone does the latter), and `make crossed`
-runs the block benches at the crossed corners. `make logic` runs the logic's self-checking
+runs the block benches and the startup and top benches at the crossed corners. `make logic` runs the logic's self-checking
 testbench and reset test in Icarus, the same command as the bench logic of signoff, and
 `make flow` takes `escdrv_ctrl` through the OpenROAD flow into build/flow, as the bench flow
 does. `make model-lock` runs the model bench at tt and its two temperatures and writes the
@@ -189,7 +194,8 @@ lock table and the model's plots in doc/; it stays outside CI.
 | KLayout (Python module) | draws the DAC unit array |
 | Magic and Netgen | extraction and LVS of the array, run by signoff |
 
-`.ci/run` installs pytest, NumPy and the klayout module and calls `make test`.
+`.ci/run` installs make where it is missing and calls `make test`, whose set-up step installs
+the Python packages.
 
 ## 6 Block figures
 
