@@ -4,8 +4,8 @@
 # ---------------------------------------------------------------------------
 """Usage: plot_dac_steps.py DAC_RUNS OUTPUT_PNG
 
-DAC_RUNS is the dac bench's spec folder of a signoff sim run at tt, slow
-and fast with 30 samples; every run folder must hold its dac_codes.dat.
+DAC_RUNS is the dac bench's spec folder of a signoff sim run at tt, slow,
+hot and fast with 30 samples; every run folder must hold its dac_codes.dat.
 """
 
 import sys
@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import escdrv_measure as measure  # noqa: E402
 
-CORNERS = ["tt", "slow", "fast"]
+CORNERS = ["tt", "slow", "hot", "fast"]
 SAMPLES = 30
 CODES = np.arange(16, 128)
 STEP_MIN_PCT = 1.5
@@ -89,7 +89,7 @@ def main(argv):
     import matplotlib.pyplot as plt
 
     codes = CODES[1:]
-    figure, panels = plt.subplots(len(CORNERS), 1, sharex=True, sharey=True, figsize=(6, 4), dpi=100)
+    figure, panels = plt.subplots(len(CORNERS), 1, sharex=True, sharey=True, figsize=(6, 5), dpi=100)
     for panel, corner in zip(panels, CORNERS):
         nominal, drawn = results[corner]
         low, high = envelope(drawn)
@@ -111,7 +111,7 @@ def main(argv):
     panels[-1].set_xlabel("code", fontsize=8)
     panels[0].legend(loc="upper right", fontsize=6, ncol=3, frameon=False, borderaxespad=0.1)
     figure.suptitle("DAC steps, codes 17 to 127, limits 1.5 % and 8 %\n"
-                    f"schematic with the extracted array, tt, slow and fast, nominal and {SAMPLES} mismatch samples",
+                    f"schematic with the extracted array, tt, slow, hot and fast, nominal and {SAMPLES} mismatch samples",
                     fontsize=8)
     figure.tight_layout()
     figure.savefig(argv[2], dpi=100)
