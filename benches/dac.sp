@@ -11,6 +11,7 @@
 .option reltol=1e-4
 
 .include escdrv_dac_load.sp
+XDAC vdd 0 en d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 ibdac ita itb escdrv_dac
 
 .control
 set num_threads=1

@@ -1,13 +1,15 @@
 * ---------------------------------------------------------------------------
-* escdrv_dac_load.sp : DAC with its bias and code source, into both loads
+* escdrv_dac_load.sp : bias, code source and loads of the DAC
 * ---------------------------------------------------------------------------
-* Shared by the dac bench and the model's block simulation.
+* Shared by the dac and dacref_loop benches and the model's block simulation.
+* Each deck places its own DAC as XDAC, so the guesses below find its nodes.
 
 VDD vdd 0 {vdd}
 IREF vdd iref 1u
 RREF vdd iref 100Meg
 XBIAS vdd 0 iref ibdac nc_ref nc_rect nc_wcmp escdrv_bias
-REN vdd en 1k
+VEN en_src 0 {vdd}
+REN en_src en 1k
 
 * ---------------------------------------------------------------------------
 * Code source
@@ -48,10 +50,9 @@ RF5 f5s f5 1k
 RF6 f6s f6 1k
 
 * ---------------------------------------------------------------------------
-* DAC into both driver inputs
+* Driver inputs
 * ---------------------------------------------------------------------------
 * Each output sees only the tail current diode of its driver.
-XDAC vdd 0 en d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 ibdac ita itb escdrv_dac
 VMA ita da 0
 VMB itb db 0
 XINA 0 da txa escdrv_gmdrv_input
@@ -64,7 +65,7 @@ XINB 0 db txb escdrv_gmdrv_input
 * the solution at slow, so they are taken there, where the sweep is hardest.
 * AREF is set 30 mV below its slow value, which lets the hot corner converge
 * without gmin stepping too.
-.nodeset v(xdac.vgp)=0.777 v(ibdac)=0.776 v(xdac.vcas)=0.497 v(xdac.vu)=0.642
-.nodeset v(xdac.aref)=1.180 v(da)=0.573 v(db)=0.573
-.nodeset v(xdac.vr)=0.777 v(xdac.rz)=0.777 v(xdac.tail)=0.219 v(xdac.tailb)=0.217
-.nodeset v(xdac.n3)=0.855 v(xdac.n4)=0.853 v(xdac.n5)=0.692
+.nodeset v(xdac.xopen.vgp)=0.777 v(ibdac)=0.776 v(xdac.xopen.vcas)=0.497 v(xdac.xopen.vu)=0.642
+.nodeset v(xdac.xopen.aref)=1.180 v(da)=0.573 v(db)=0.573
+.nodeset v(xdac.vr)=0.777 v(xdac.xopen.rz)=0.777 v(xdac.xopen.tail)=0.219 v(xdac.xopen.tailb)=0.217
+.nodeset v(xdac.xopen.n3)=0.855 v(xdac.xopen.n4)=0.853 v(xdac.xopen.n5)=0.692

@@ -44,7 +44,12 @@ XPB  MB   ON   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 ad=0.122 as=0.
 
 .ends escdrv_dac_switch
 
-.subckt escdrv_dac VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB
+* ---------------------------------------------------------------------------
+* DAC with its reference loop open
+* ---------------------------------------------------------------------------
+* VRS is the reference amplifier's sense input. escdrv_dac ties it to VR, and
+* only the loop-gain testbench drives the two apart.
+.subckt escdrv_dac_open VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB VR VRS
 
 XARRAY VDD VSS IBIAS VGP AREF VR P0 P1 P2
 + AF0 AF1 AF2 AF3 AF4 AF5 AF6 AE0 AE1 AE2 AE3
@@ -55,8 +60,13 @@ XARRAY VDD VSS IBIAS VGP AREF VR P0 P1 P2
 * ---------------------------------------------------------------------------
 * VCAS follows the unit current, which the prescaler moves eightfold. A copy
 * of four units feeds a long low-Vt diode at eight times the unit current
-* density, so the units keep about their saturation voltage plus 0.1 V at
-* every D and corner, and ITA and ITB may rise to 0.85 V at 1.62 V.
+* density. At D = 7 the diode needs more than the supply leaves, so XVN2
+* drops out of saturation and VCAS rests at 0.04 to 0.19 V over the corners
+* (0.09 V at tt). The units keep 0.22 to 0.58 V above their saturation
+* voltage at every D and corner. The cascodes work below theirs at D = 7 with
+* ITA and ITB above about 0.65 V, by up to 0.24 V at code 127. The units set
+* the current, so they keep the margin, and at 1.62 V and 125 C the two
+* saturation voltages together would need 0.01 V more than is left there.
 XVU  VU   VGP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four array units
 XVN1 VU   VU   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
 XVN2 VCAS VU   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:1 mirror
@@ -80,7 +90,7 @@ XATS TAIL  ENI   TAILB VSS sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.
 
 * input pair and loads
 XA1  N3    IBIAS TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, leaves the tail 0.2 V at slow
-XA2  N4    VR    TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XA1
+XA2  N4    VRS   TAIL  VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=1  ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XA1
 XA3  N3    N3    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ diode load keeps the gate pole above 10 MHz
 XA4  N4    N4    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ as XA3
 XA5  N5    N3    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=1  ad=0.58 as=0.58 pd=4.58  ps=4.58  $ 1:1 copy of XA3
@@ -95,24 +105,38 @@ XAS  VGP   N5    VSS   VSS sky130_fd_pr__nfet_01v8     w=2  l=1  ad=0.58 as=0.58
 * large-error drive
 * A code change while EN is low needs VGP to move by up to 0.4 V with the
 * standby tail alone. Two comparators on VR turn on an extra pull-down when VR
-* falls about 0.1 V below IBIAS and an extra pull-up when it rises about 0.1 V
-* above, and both stay off near balance. They are kept weak because a strong
-* pair charged the zero capacitor and made VGP ring at tt.
-XHB  HP    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=20 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 0.5 uA
+* falls 65 to 110 mV below IBIAS and an extra pull-up when it rises 65 to
+* 105 mV above (slow to fast), and both stay off near balance. They are kept weak because a strong
+* pair charged the zero capacitor and made VGP ring at tt. Their input gates
+* are kept small too, because capacitance on VR makes a pole with the zero's
+* 200 kohm near the loop's crossing.
+XHB  HP    IBIAS VSS   VSS sky130_fd_pr__nfet_01v8     w=0.5  l=5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 uA, drawn as XH1 so narrow-width Vt tracks
 XHP  HP    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=1    l=4  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ load bias diode
-XH1  HX    VR    VSS   VSS sky130_fd_pr__nfet_01v8     w=2    l=20 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ 0.5 uA at balance, twice its load
-XH2  HX    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.5  l=4  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA
-XH3  HY    VR    VSS   VSS sky130_fd_pr__nfet_01v8     w=1    l=20 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 0.25 uA at balance, half its load
+XH1  HX    VRS   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.5  l=5  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.5 uA at balance, four times its load; 2.5 um2 of gate on VR
+XH2  HX    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.5  l=8  ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.125 uA
+XH3  HY    VRS   VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=8.4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 0.25 uA at balance, half its load; 3.5 um2 of gate on VR
 XH4  HY    HP    VDD   VDD sky130_fd_pr__pfet_01v8     w=1    l=4  ad=0.29  as=0.29  pd=2.58 ps=2.58 $ 0.5 uA
 XHD  VGP   HX    VSS   VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
 XHU  VGP   HY    VDD   VDD sky130_fd_pr__pfet_01v8     w=0.42 l=2  ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
 
 * loop zero
 * VR is a high-impedance node, so the loop has two integrators (VGP and VR).
-* The series 200 kohm and 20 pF give a zero at 40 kHz, below the 70 kHz to
-* 1.1 MHz crossing over D, EN and corners.
+* The series 200 kohm and 20 pF give a zero at 40 kHz, below the 67 kHz to
+* 1.5 MHz crossing over D, EN and corners.
 XRZ  VR    RZ    VSS sky130_fd_pr__res_high_po w=0.35 l=215 $ 200 kohm
 XCZ  RZ    VSS       sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
+
+* estimated wire loads
+CwVR  VR    VSS 40f $ reference cascode to three steering cells, the amplifier and the zero, about 200 um
+CwN3  N3    VSS 5f  $ inside the amplifier
+CwN4  N4    VSS 10f $ reaches the eight output fingers
+CwN5  N5    VSS 10f $ reaches the eight output fingers
+CwTL  TAIL  VSS 5f  $ inside the amplifier
+CwTB  TAILB VSS 5f  $ inside the amplifier
+CwRZ  RZ    VSS 5f  $ resistor to capacitor
+CwHP  HP    VSS 5f  $ inside the comparators
+CwHX  HX    VSS 5f  $ comparator to pull-down
+CwHY  HY    VSS 5f  $ comparator to pull-up
 
 * ---------------------------------------------------------------------------
 * Enable buffer
@@ -150,4 +174,11 @@ XSWE3 VDD VSS VCAS E3 ENI AE3 BE3 ITA ITB escdrv_dac_switch units=64
 CwITA ITA VSS 150f
 CwITB ITB VSS 150f
 
+.ends escdrv_dac_open
+
+* ---------------------------------------------------------------------------
+* DAC
+* ---------------------------------------------------------------------------
+.subckt escdrv_dac VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB
+XOPEN VDD VSS EN D0 D1 D2 E0 E1 E2 E3 F0 F1 F2 F3 F4 F5 F6 IBIAS ITA ITB VR VR escdrv_dac_open
 .ends escdrv_dac

@@ -65,6 +65,7 @@ def dac_sweep(workdir):
     deck = bench.deck_head("DAC code sweep", workdir) + [
         ".option reltol=1e-4",
         f".include {ROOT / 'benches' / 'escdrv_dac_load.sp'}",
+        "XDAC vdd 0 en d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 ibdac ita itb escdrv_dac",
         ".control",
         "set num_threads=1",
         f"dc VCODE {FIRST_CODE} {LAST_CODE} 1",
