@@ -12,7 +12,7 @@ VVP      := build/rtl/escdrv_ctrl.vvp
 GDS      := build/layout/escdrv_dac_array.gds
 REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
-BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window window_drift
+BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop
 
 .PHONY: all setup rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
 .PHONY: sweeps sweep-q sweep-temp plots model-lock
@@ -65,7 +65,7 @@ layout-png: $(GDS)
 dac: rtl layout
 	$(SIM) dac --corner $(CORNER) --samples 0
 
-startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift: rtl layout
+startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop: rtl layout
 	$(SIM) $@ --corner $(CORNER)
 
 top: rtl layout
@@ -89,7 +89,7 @@ CROSSED  := ff_low_hot,ff_cold,ss_rc_low,ff_rc_high
 CROSSED_JOBS ?= 4
 
 crossed: setup rtl layout
-	$(SIGNOFF) sim crossed/escdrv_crossed.toml dac refbuf cmloop gmdrv_char det_char wcmp_loop \
+	$(SIGNOFF) sim crossed/escdrv_crossed.toml dac dacref_loop refbuf cmloop gmdrv_char det_char wcmp_loop \
 	  startup top --corner $(CROSSED) --samples 0 --out build/crossed -j $(CROSSED_JOBS)
 
 # ---------------------------------------------------------------------------

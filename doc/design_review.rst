@@ -236,3 +236,118 @@ named bench at the named corner.
      - refbuf had 50.3 deg at fast on the classical tank.
      - 10 kohm source degeneration in the input pair.
      - refbuf_pm: 58.2, 63.4 and 54.1 deg.
+
+3 Findings after the corners, the drawn array and the model
+===========================================================
+
+The landed circuit was simulated again at review, with the crossed corners run for the
+startup and top benches and an unsupplied core swept at DC, and the revised plan added a
+fourth corner, hot (ss, 1.62 V, 125 C, high passives), and the dual-coil mode. The table below
+gives each finding with the fix as built and the run that covers it. R18, R23, R25, R26, R28
+and R29 belong to the output stage and the dual-coil mode, which are not built yet; they are
+listed in ``signoff/pending``. Figures are from the schematic with the DAC array extracted,
+from the CI run named in the README (section 3) unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - id
+     - severity
+     - failing case
+     - fix as built
+     - test or run, figure
+   * - R16
+     - serious
+     - Start-up at Q 5 took 9.11 us at fast and 9.62 us at hot, and the tail current
+       settled 3.8 to 6.3 us after EN, because the EN edge kicked VGP by 112 mV and the
+       diode-connected reference recovered slowly (D7).
+     - VGP is driven by the reference amplifier of ``escdrv_dac`` (failure notes 50 and
+       51).
+     - startup and tail_settle at four corners, Q 5 and Q 100: @R16CI@. Crossed corners
+       (``make crossed``): @R16X@.
+   * - R17
+     - serious
+     - The model's loop rested 0.93 to 2.51 % below the target at tt, slow and hot, which
+       looked like a supply drift of the window.
+     - The trim read the detector before its filters settled (failure note 44). It now
+       reads it settled and checks that it has. The supply term itself is 0.1 to 0.25 %.
+     - window_drift at four corners and at -40 and 125 C: @R17CI@. Model amplitude
+       row: @R17M@.
+   * - R18
+     - serious
+     - At 1.62 V the cascoded output mirrors leave saturation at full current, so Q 5
+       locks at codes 125 to 127 with a compressed top step.
+     - Not built yet: the output stage of the dual-coil mode.
+     - pending: q5_lock_code. Top bench at Q 5 today: @R18CI@.
+   * - R19
+     - serious
+     - The top bench at hot and Q 100 found no start code within its four calibration
+       phases.
+     - The search brackets the threshold with two adjacent measured codes and fails after
+       eight phases with every code in its message (failure note 46).
+     - top at four corners: @R19CI@; crossed corners: @R19X@.
+   * - R20
+     - minor
+     - Without the compiled logic a bench ran on with every code line low.
+     - The top and start-up benches stop before their first simulation and name
+       ``make rtl`` (failure note 48).
+     - tests/test_top_bench.py, with the compiled logic missing.
+   * - R21
+     - serious
+     - dac_nominal_min stayed at 2.88 to 2.95 % after three designs (D1).
+     - Fourth design: the reference amplifier holds the reference cascode's drain and the
+       prescaler drains at the prescaler gate voltage (failure note 19).
+     - dac_nominal_min: @R21CI@.
+   * - R22
+     - minor
+     - Without the README's pip line ``make demo`` simulated for 7 minutes and then
+       stopped on a missing matplotlib.
+     - ``make demo`` and ``make test`` run ``make setup`` first, which installs
+       requirements.txt and checks for the simulators.
+     - ``make setup`` on the CI clone with an empty HOME (``.ci/run`` no longer installs
+       packages itself).
+   * - R23
+     - serious
+     - Unsupplied, the core clamps a coupled tank: 3.6 uA at +-0.3 V and 0.39 mA at
+       +-0.5 V on the pins, with VDD open.
+     - Not built yet: the dual-coil mode.
+     - pending: unsupplied_pin_low_ua, unsupplied_pin_ua, unsupplied_load_mohm,
+       off_load_mohm and the isolated-bulk fault.
+   * - R24
+     - serious
+     - A fourth corner brings one whole signoff run to about 160 CPU minutes.
+     - The top bench's calibration and regulation stop as soon as they have what they
+       measure (failure note 47).
+     - README run-time table at four corners: @R24@.
+   * - R25
+     - fatal
+     - Ties closed only for a pin below -Vt leave the regulated swing on dead pins
+       unprotected.
+     - Not built yet: the dual-coil mode.
+     - pending: unsupplied_pin_low_ua.
+   * - R26
+     - serious
+     - Tying the output cascodes' shared gate to a pin pulls the bias diode's drain
+       junction below VSS.
+     - Not built yet: the dual-coil mode.
+     - pending: unsupplied_pin_ua.
+   * - R27
+     - serious
+     - Four corners and the dual-coil benches would bring a whole run to about 186 CPU
+       minutes.
+     - The amplitude rows run at tt, slow and fast only (the lock), and the top run is
+       shorter; the dual bench is not built yet.
+     - README run-time table: @R24@.
+   * - R28
+     - serious
+     - An output mirror in each slice moves the limit at a slice switch by about 1.3 %
+       sigma.
+     - Not built yet: the shared output mirrors of the new output stage.
+     - pending: slice_step.
+   * - R29
+     - serious
+     - With a dead partner on a coupled coil the live driver also supplies the dead tank's
+       loss and runs out of current at low Q.
+     - Not built yet: the coupled tank in the model and the dual bench.
+     - pending: the model's dual-coil table.

@@ -546,3 +546,37 @@ transients of the DAC alone, by hand).
   close. At slow the tt guesses needed 113 gmin steppings and 85 CPU s. The guesses are now
   the slow corner's at code 16, with AREF 30 mV low so that hot converges too, and a run
   takes 10 to 15 s at every corner.
+
+52 Comparator gates on the reference loop
+=========================================
+
+The large-error comparators put 60 um2 of gate on VR (about 0.5 pF), which made a pole with
+the loop zero's 200 kohm near the EN-high crossing: 45.0 deg of phase margin at slow and
+48.4 deg at tt (dacref_loop bench). Inputs of 10 and 5 um2 gave 57.0 and 60.1 deg, and the
+40 fF wire load on VR then took slow to 54.2 deg, so the inputs are now 2.5 and 3.5 um2, which
+gives 60.8 deg at slow and at least 56.1 deg at every corner, crossed corners included.
+
+53 Pull-down comparator on at balance
+=====================================
+
+The first shrink drew the comparator input XH1 at 0.5 um x 5 um against its reference device
+XHB at 2 um x 20 um. The narrow-width threshold shift cut XH1's current below its load, so HX
+sat at 0.97 V at slow and the pull-down conducted at balance. Its high-gain path joined the
+loop, which then had -16.5 deg of phase margin with a 3.4 MHz crossing at slow. XHB is now
+drawn like XH1.
+
+54 Pull-down threshold close to balance
+=======================================
+
+With a 2:1 current ratio the pull-down tripped only 10 to 45 mV below IBIAS, and the mismatch
+of such small devices could bring back entry 53. The load is now a quarter of the input's
+current (XH2 L from 4 to 8 um), which moves the trip to 65 to 110 mV below balance, and the
+pull-up trips 65 to 105 mV above it, from slow to fast.
+
+55 Standby tail halved
+======================
+
+With the amplifier's standby tail at 0.25 uA, EN low at code 16 had 42.8 deg of phase margin
+at ff_low_hot and 43.8 deg at fast, because the crossing dropped to 41 kHz, onto the loop's
+40 kHz zero. The tail stays at 0.5 uA, and the amplifier and comparators add 3.9 uA to the
+standby current at tt.
