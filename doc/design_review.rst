@@ -185,9 +185,11 @@ named bench at the named corner.
      - At ff and 125 C the low-Vt unit's source-gate voltage at D = 0 (0.35 V) is less
        than its saturation voltage plus the reference cascode's, so the reference
        cascode leaves saturation and the step at code 32 falls to 2.71 %.
-     - Not fixed. A servo amplifier that sets the group drains to the reference drain
-       gave 3.05 and 3.16 % at tt and fast (2.82 % at slow) but made every DAC sweep need gmin stepping (140 to 200 s a run).
-     - dac_nominal_min: 2.91, 2.94 and 2.71 % at tt, slow and fast (pending).
+     - Fixed by the fourth design of failure note 19 (R21): a reference amplifier holds the
+       reference cascode's drain and the prescaler drains at the prescaler gate voltage and
+       drives VGP. A servo on the group drains before it met tt and fast but cost 140 to
+       200 s a DAC run.
+     - dac_nominal_min at four corners (R21 below).
    * - D2
      - serious
      - The 2 um x 20 um prescaler units give a first-doubling sigma of 0.32 to 0.38 %
@@ -221,10 +223,9 @@ named bench at the named corner.
      - The 2 um x 16 um array units double the gate capacitance on VGP. In a dac-bench
        transient at code 127 and tt, VGP dips 112 mV when EN rises and is still 9 mV
        low 15 us later, and the tail current overshoots by half.
-     - Not fixed. The start-up row still holds, so the dip is kept and noted.
-     - startup: 6.75 and 9.11 us at Q 5 at tt and fast against 3.69 and 4.63 us with
-       the 2 um x 8 um unit (row limit 10 us); a transient of the dac bench's deck with
-       EN stepped, run by hand.
+     - Fixed with R16: the reference amplifier drives VGP and absorbs the kick.
+     - startup and tail_settle at four corners (R16 below). Before the fix, 6.75 and
+       9.11 us at Q 5 at tt and fast.
    * - D3
      - serious
      - The ladder servo had 34.4 deg at slow, and the VREF buffer 55.9 deg at fast.
