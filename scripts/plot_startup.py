@@ -48,7 +48,13 @@ def read_run(folder, q):
     if not header.is_file():
         raise PlotError(f"{header}: no such file")
     first = header.read_text(errors="replace").splitlines()[:1]
-    if not first or first[0].split()[:2] != ["*", "tt"] or f"q={float(q)}" not in first[0].split():
+    fields = first[0].split() if first else []
+    values = [field[2:] for field in fields if field.startswith("q=")]
+    try:
+        at_q = len(values) == 1 and float(values[0]) == float(q)
+    except ValueError:
+        at_q = False
+    if fields[:2] != ["*", "tt"] or not at_q:
         raise PlotError(f"{header}: not a run at tt and Q {q}")
     log = folder / "command.log"
     if not log.is_file():
