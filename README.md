@@ -62,66 +62,63 @@ ESD and board.
 
 ## 3 Results
 
-The table below gives every row at tt, slow and fast, with the worst of 30 mismatch samples
-where the row has them. Every figure comes from the `signoff run` of `.ci/run` on a clean
-clone on 20 December 2026 at commit 1dfe2eb (section 7). Transistor rows are on the schematic
-of every block but the DAC unit array, which is extracted from its layout (tagged
-"extracted"); model rows come from the Python loop model in `model/`, whose parameters come
-from block simulations at the same corner. "tt" is 1.8 V and 27 C, "slow" ss at 1.62 V and
--40 C with high resistors and capacitors, "fast" ff at 1.98 V and 125 C with low ones. The
-datasheet (doc/datasheet.rst) gives the same figures as electrical characteristics.
+The table below gives every row at the four corners of the specification's range, with the
+worst of 30 mismatch samples where the row has them. Every figure comes from the `signoff run`
+of `.ci/run` on a clean clone with an empty HOME on 20 December 2026 at commit @CI@
+(section 7). Transistor rows are on the schematic of every block but the DAC unit array, which
+is extracted from its layout (tagged "extracted"). Model rows come from the Python loop model
+in `model/`, whose parameters come from block simulations at the same corner. "tt" is 1.8 V
+and 27 C, "slow" ss at 1.62 V and -40 C with high resistors and capacitors, "hot" ss at 1.62 V
+and 125 C with high ones, "fast" ff at 1.98 V and 125 C with low ones. The datasheet
+(doc/datasheet.rst) gives the same figures as electrical characteristics.
 
-| row | limit | tt | slow | fast | 30-sample worst, tt / slow / fast | status |
+| row | limit | tt | slow | hot | fast | status |
 |---|---|---|---|---|---|---|
-| function, Q 5 (function_tt at tt) | 8 % | 1.87 % (code 122) | 0.35 % (125) | 5.42 % (122) | | met |
-| function, Q 100 (function_tt at tt) | 8 % | 0.40 % (code 52) | 7.70 % (51) | 3.17 % (52) | | met |
-| supply_current, Q 100 | 300 uA | 144.1 uA | | | | met |
-| startup, Q 5 / Q 100 (extracted) | 10 us | 6.75 / 3.92 us | 5.59 / 3.85 us | 9.11 / 4.04 us | | met |
-| refbuf_pm | 50 deg | 58.2 deg | 63.4 deg | 54.1 deg | | met |
-| amplitude, model, at -40 / 125 C | 8 % | 4.73 / 4.94 % | 6.94 / 6.00 % | 4.25 / 4.36 % | | met |
-| amplitude_untrimmed, model, at -40 / 125 C (stretch) | | 3.94 / 3.88 % | 4.92 / 4.41 % | 4.25 / 4.36 % | | reported |
-| agreement, model against transistors | 5 % | 1.21 % | 1.19 % | 1.09 % | | met |
-| hunting, model (stretch) | 1 change in 100 | 0.1 | 0 | 0 | | met |
+| function, Q 5 (function_tt at tt) | 8 % | 2.12 % (code 122) | 0.86 % (125) | 0.36 % (126) | 4.89 % (122) | met |
+| function, Q 100 (function_tt at tt) | 8 % | 1.03 % (code 52) | 2.07 % (52) | 2.07 % (53) | 0.92 % (53) | met |
+| supply_current, Q 100 | 300 uA | 159.2 uA | | | | met |
+| startup, Q 5 / Q 100 (extracted) | 10 us | 2.29 / 1.93 us | 2.81 / 2.42 us | 3.22 / 2.57 us | 2.16 / 1.70 us | met |
+| tail_settle, Q 5 / Q 100 (extracted, project row) | 1.5 us | 0.008 / 0.008 us | 0.003 / 0.003 us | 1.07 / 1.08 us | 0.64 / 0.63 us | met |
+| refbuf_pm | 50 deg | 58.2 deg | 63.4 deg | 58.8 deg | 54.1 deg | met |
+| dac_step_min, 30 samples (extracted) | 1.5 % | 2.41 % | 2.21 % | 2.55 % | 2.56 % | met |
+| dac_step_max, 30 samples (extracted) | 8 % | 6.42 % | 6.47 % | 6.41 % | 6.39 % | met |
+| dac_nominal_min (extracted, project row) | 3.0 % | 3.22 % | 3.19 % | 3.22 % | 3.22 % | met |
+| dac_nominal_max (extracted, project row) | 6.5 % | 6.25 % | 6.25 % | 6.25 % | 6.25 % | met |
+| dac_off_leak (extracted, project row) | 1 % of a unit | 0.0002 % | 0.0000005 % | 0.019 % | 0.112 % | met |
+| dacref_pm (extracted, project row) | 50 deg | 62.3 deg | 60.8 deg | 63.8 deg | 57.1 deg | met |
+| amplitude, model, at -40 / 125 C | 8 % | 4.34 / 4.58 % | 4.88 / 4.03 % | as slow | 3.05 / 4.45 % | met |
+| amplitude_untrimmed, model, at -40 / 125 C (stretch) | | 4.34 / 4.58 % | 4.88 / 4.03 % | as slow | 3.05 / 4.45 % | reported |
+| agreement, model against transistors | 5 % | 1.34 % | 1.19 % | 0.60 % | 1.10 % | met |
+| hunting, model (stretch) | 1 change in 100 | 0 | 0.1 | 0 | 0 | met |
+| model_window_margin, model (project row, tt only) | above 0 | 2.15 % | | | | met |
+| window_drift, at -40 / 125 C (project row) | -1.0 to +1.0 % | -0.10 / +0.13 % | -0.20 / +0.05 % | -0.20 / +0.05 % | +0.20 / +0.20 % | met |
+| window_margin, Q 5 / Q 100 (project row) | above 0 | 5.71 / 3.06 % | 6.81 / 2.72 % | 7.14 / 2.44 % | 5.20 / 2.57 % | met |
+| cmloop_pm (project row) | 50 deg | 84.5 deg | 82.1 deg | 84.8 deg | 84.1 deg | met |
+| cmloop_floating_pm (stretch) | | 10.4 deg | -5.1 deg | 2.0 deg | 16.4 deg | reported |
+| wcmp_servo_pm (project row) | 50 deg | 90.4 deg | 104.5 deg | 90.1 deg | 77.7 deg | met |
+| wcmp_vrefbuf_pm (project row) | 50 deg | 74.3 deg | 82.0 deg | 78.6 deg | 68.0 deg | met |
+| wcmp_vi_pm (project row) | 50 deg | 70.6 deg | 72.4 deg | 73.0 deg | 71.4 deg | met |
+| wcmp_width_err, 3 sigma of 30 samples (project row) | 0.85 % | @W@ | met |
+| prescale_ratio, sigma of 30 samples, array alone (extracted, project row) | 0.3 % | 0.188 % | 0.225 % | 0.152 % | 0.153 % | met |
+| prescale_nominal, array alone (extracted, project row) | 0.1 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | | | | met |
 | flow_violations, flow_slack_slow, flow_slack_fast (OpenROAD, 5 % derate) | 0, above 0 | 0; 0.671 ns slow; 0.213 ns fast | | | | met |
-| dac_step_min (extracted) | 1.5 % | | | | 2.20 / 2.04 / 2.20 % | met |
-| dac_step_max (extracted) | 8 % | | | | 6.43 / 6.48 / 6.40 % | met |
-| dac_nominal_min (extracted, project row) | 3.0 % | 2.95 % | 2.91 % | 2.88 % | | pending |
-| dac_nominal_max (extracted, project row) | 6.5 % | 6.25 % | 6.25 % | 6.25 % | | met |
-| dac_off_leak (extracted, project row) | 1 % of a unit | 0.0002 % | 0.0000005 % | 0.110 % | | met |
-| cmloop_pm (project row) | 50 deg | 84.5 deg | 82.2 deg | 84.1 deg | | met |
-| cmloop_floating_pm (stretch) | | 10.4 deg | -5.0 deg | 16.1 deg | | reported |
-| window_margin, Q 5 / Q 100 (project row) | above 0 | 5.71 / 2.64 % | 6.99 / 3.59 % | 5.11 / 2.36 % | | met |
-| model_window_margin, model (project row, tt only) | above 0 | 2.24 % | | | | met |
-| wcmp_servo_pm (project row) | 50 deg | 90.4 deg | 104.5 deg | 77.7 deg | | met |
-| wcmp_vrefbuf_pm (project row) | 50 deg | 74.3 deg | 82.0 deg | 68.0 deg | | met |
-| wcmp_vi_pm (project row) | 50 deg | 70.6 deg | 72.4 deg | 71.4 deg | | met |
-| wcmp_width_err, 3 sigma (project row) | 0.85 % | | | | 0.66 / 0.63 / 0.75 % | met |
-| prescale_ratio, sigma, array alone (extracted, project row) | 0.3 % | | | | 0.188 / 0.225 / 0.153 % | met |
-| prescale_nominal, array alone (extracted, project row) | 0.1 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | | met |
 
-The rows function, supply_current, startup, cmloop and window_margin hold the DAC array too,
-so their figures are also on the extracted array. The figure below shows the Q 5 run at tt:
-the tank envelope and the code, which falls from the start code 124 to 122 and holds there.
-It was drawn from the CI run at commit f3a7191, and the circuits have not changed since;
-the run at 1dfe2eb gave the same figures.
+The amplitude rows are not run at hot, because at -40 and 125 C the hot corner repeats the
+slow corner's two runs exactly. Both configurations end SIGNOFF PASS, and `signoff/pending`
+holds only the output stage of the dual-coil mode and its planted fault, which are not built
+yet. The figure below shows the Q 5 run at tt: the tank envelope and the code, which falls
+from the start code 123 to 122 and holds there.
 
 ![Regulation at Q 5, tt](doc/regulation_tt_q5.png)
 
-The only row in `signoff/pending` is dac_nominal_min. The nominal steps at the prescaler
-changes miss it by 0.05 to 0.12 %: at ff and 125 C the low-Vt unit's source-gate voltage at
-D = 0 is less than its own saturation voltage plus the reference cascode's, so the reference
-units sit at another drain voltage than the output units. Three designs were tried for this,
-the last with a servo amplifier that met the nominal steps at tt and fast but cost 140 to
-200 s of CPU a DAC run (failure note 19); it stays unmet with its best figures. Every binding
-row of the specification is met.
-
 Five planted faults are caught in that run, each a patch that signoff applies to a copy: the
-refbuf Miller capacitor at a tenth (refbuf_pm), a half-width prescaler unit drawn in the array
-and its schematic, twice (prescale_nominal on the array alone, and model_window_margin, where
-the model's largest amplitude step became -14.9 % of the window), an open unit drain in the
-layout (lvs), and a code that wraps from 127 to 0 in the logic (logic_bench, 8256 failures).
-DRC shows no error in either deck and LVS matches, on 534 devices and 31 ports.
+refbuf Miller capacitor at a tenth (refbuf_pm, 16.3 deg at fast), a half-width prescaler unit
+drawn in the array and its schematic, twice (prescale_nominal on the array alone, 52.6 to
+55.3 %, and model_window_margin, where the model's largest amplitude step became -15.3 % of
+the window), an open unit drain in the layout (lvs), and a code that wraps from 127 to 0 in
+the logic (logic_bench, 8256 failures). DRC shows no error in either deck and LVS matches, on
+534 devices and 31 ports.
 
 The loop model (`model/`) holds the tank, the DAC's currents per code, the driver pair as a
 soft-limited transconductor, the detector's gain, offset, filter and noise, the window per TRIM
@@ -135,17 +132,34 @@ below their static curve's, so the bench measures it in a 4 MHz run and scales t
 against Q (doc/model_lock.png, doc/model_amplitude_tt.png), and the longer transistor sweeps
 (`make sweeps`, doc/transistor_sweeps.rst) sit beside the model's figures at the same points.
 
-A climbing start at Q 100 is estimated at least 4 % below the window's lower edge, so it lies
-one code below lock at slow and fast and two at tt (50, 51, 52), and every run shows a step
-between adjacent codes. At slow and Q 100 the first update holds code 51 at 1.1076 Vpp, 7.7 %
-low, at the window's lower edge, and the loop climbs to 52 at the second update. The longer
-array units doubled the gate capacitance on VGP: at EN it dips 112 mV and recovers over more
-than 15 us, the tail current overshoots by half, and the start-up time at Q 5 is 6.75 us at tt
-and 9.11 us at fast, within the 10 us limit (finding D7 of the design review).
+The trim reads the detector settled, with both filter sections started near their level and
+read 32 to 40 us later. The earlier reading at 16 to 20 us lay 0.7 % low at tt and 2.1 % low at
+ss, so the trim picked TRIM 15 and 14 where the settled reading gives 16, and the model's loop
+rested up to 2.5 % below the target (failure note 44). TRIM is now 16 at every corner, and
+the window centre stays within 0.2 % of its trim point at every corner and at -40 and 125 C
+(window_drift).
 
-The crossed corners (ss at 1.62 V and 125 C, ff at 1.62 V and 125 C, ff at 1.98 V and -40 C,
-and ss and ff with their passives at the opposite extreme) are run by `make crossed` and
-recorded in doc/crossed_corners.rst.
+The top bench's start search brackets the window's edge with two adjacent measured codes and
+fails after eight calibration phases (failure note 46). At Q 100 it climbs from one code
+below the edge estimated 4 % under the window (codes 50, 51, 52 at slow), and at Q 5 it comes
+down from the first code measured above the window, or 127. Each regulation run ends at the
+first update after which it holds a code and has shown a step between adjacent codes
+(failure note 47). The code sequences of the CI run were 123 122 and 51 52 at tt, 127 126 125
+and 50 51 52 at slow, 127 126 and 51 52 53 at hot, and 123 122 and 51 52 53 at fast, at Q 5
+and Q 100. At slow the Q 5 loop still locks at code 125 with the upper step compressed,
+because the output mirrors lose headroom at 1.62 V; that belongs to the output stage that is
+not built yet.
+
+The array's gate line VGP is held by the reference amplifier (section 1), so the EN edge no
+longer delays the tail: it settles within 1.08 us, and start-up takes at most 3.22 us at the
+four corners. Standby current with EN low rises by 3.9 uA at tt, and the regulated supply
+current at Q 100 by 15 uA, for the amplifier's 4 uA tail and its 8:1 push-pull output.
+
+The crossed corners (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, and ss and ff with their
+passives at the opposite extreme) are run by `make crossed`, which now includes the startup
+and top benches, and recorded in doc/crossed_corners.rst. Start-up there takes 1.45 to
+2.63 us and the tail settles within 1.10 us. Every row that those benches print is met, the
+closest being the whole circuit at ff with high passives and Q 5, which held +7.28 %.
 
 ## 4 Use
 
