@@ -223,15 +223,16 @@ table below gives.
 7 Electrical characteristics
 ============================
 
-Every figure below comes from the CI run of commit 1dfe2eb on 20 December 2026 (``.ci/run``
+Every figure below comes from the CI run of commit @CI@ on 20 December 2026 (``.ci/run``
 on a clean clone with an empty HOME, ``signoff run`` of both configurations) unless its row
 names another run. The tag gives its source: model (the Python loop model in ``model/``, with
 its parameters from block simulations at the same corner), schematic (every block as its
 schematic with estimated wire loads, the DAC array extracted) or extracted (the DAC array
 alone, from its layout). Typ is the tt corner (1.8 V, 27 C), and min and max are taken over
-tt, slow (ss, 1.62 V, -40 C, high passives) and fast (ff, 1.98 V, 125 C, low passives), over
-30 fixed-seed mismatch samples where a row says so, and over -40 and 125 C at each corner for
-the model's amplitude. The loop model's detector noise is an estimate from .noise, because
+tt, slow (ss, 1.62 V, -40 C, high passives), hot (ss, 1.62 V, 125 C, high passives) and fast
+(ff, 1.98 V, 125 C, low passives), over 30 fixed-seed mismatch samples where a row says so, and
+over -40 and 125 C at each corner for the model's amplitude and the window drift. The model's
+amplitude is not run at hot, whose two temperatures repeat slow's runs exactly. The loop model's detector noise is an estimate from .noise, because
 ngspice has no periodic noise analysis.
 
 7.1 Amplitude regulation
@@ -253,22 +254,22 @@ The table below gives the regulated tank amplitude and the loop's figures.
    * - amplitude error after trim, worst
      - Q 5 to 100, from code 127 and from 16, -40 to 125 C
      -
-     - 5.25 %
-     - 6.94 %
+     - 4.58 %
+     - 4.88 %
      - 8 %
      - model
    * - amplitude error before trim (TRIM 16), worst
      - as above
      -
-     - 3.69 %
-     - 4.92 %
+     - 4.58 %
+     - 4.88 %
      - reported
      - model
    * - model against transistors, code near 1.2 Vpp
      - Q 20, 5 us from the same start
-     - 0.63 %
-     - 1.21 %
-     - 1.80 %
+     - 0.60 %
+     - 1.34 %
+     - 1.34 %
      - 5 %
      - model, schematic
    * - code changes per 100 updates, steady state
@@ -279,60 +280,66 @@ The table below gives the regulated tank amplitude and the loop's figures.
      - 1
      - model
    * - held amplitude error, whole circuit, Q 5
-     - falling, three updates from 2 codes above lock
-     - 0.35 %
-     - 1.87 %
-     - 5.42 %
+     - falling from the first code above the window, up to three updates
+     - 0.36 %
+     - 2.12 %
+     - 4.89 %
      - 8 %
      - schematic
    * - held amplitude error, whole circuit, Q 100
-     - climbing, three updates from below lock
-     - 0.40 %
-     - 0.40 %
-     - 7.70 %
+     - climbing from below the window, up to three updates
+     - 0.92 %
+     - 1.03 %
+     - 2.07 %
      - 8 %
      - schematic
    * - window width
      - from the 27 C trim, at the corner
      - 8.99 %
-     - 9.08 %
-     - 9.23 %
+     - 8.99 %
+     - 9.03 %
      -
      - schematic (model bench)
    * - trim code
      - 27 C, 1.8 V
-     - 14
-     - 15
+     - 16
+     - 16
      - 16
      - 0 to 31
      - schematic
+   * - window centre against its trim point
+     - -40 and 125 C at each corner
+     - -0.20 %
+     - -0.10, +0.13 %
+     - +0.20 %
+     - -1.0 to +1.0 % (project)
+     - schematic
    * - window less largest amplitude step, whole circuit, Q 100
-     - three updates near lock
-     - 2.36 %
-     - 2.64 %
-     - 3.59 %
+     - up to three updates near lock
+     - 2.44 %
+     - 3.06 %
+     - 3.06 %
      - above 0
      - schematic
    * - window less largest amplitude step, whole circuit, Q 5
-     - three updates near lock
-     - 5.11 %
+     - up to three updates near lock
+     - 5.20 %
      - 5.71 %
-     - 6.99 %
+     - 7.14 %
      - above 0
      - schematic
    * - window less largest amplitude step, model
      - every code that locks at Q 5 to 100
-     - 1.51 %
-     - 2.24 %
-     - 2.69 %
+     - 1.46 %
+     - 2.15 %
+     - 2.50 %
      - above 0
      - model
 
-At slow and Q 100 the whole circuit held code 51 at 1.108 Vpp (7.70 % low) at its first
-update, at the window's lower edge, and climbed to 52 at the second. The model's worst
-error, -6.94 % at slow and -40 C, is a loop climbing from code 16 that stops just inside the
-lower edge of a window whose centre has drifted from the 27 C trim; without trim the window
-at TRIM 16 lies nearer the target at that corner, so the untrimmed error is smaller there.
+The model's worst error, -4.88 % at slow and -40 C, is a loop climbing from code 16 that
+stops just inside the window's lower edge. The trim picks TRIM 16 at every corner, so the
+errors before and after trim are the same in this run. The window centre stays within
+0.2 % of its trim point over supply and temperature (window_drift bench).
 
 7.2 Start-up and supply
 -----------------------
@@ -352,27 +359,41 @@ The table below gives the start-up time and the supply current.
      - source
    * - EN to 200 mVpp differential, Q 5
      - START 127, tank noise
-     - 5.59 us
-     - 6.75 us
-     - 9.11 us
+     - 2.16 us
+     - 2.29 us
+     - 3.22 us
      - 10 us
      - schematic
    * - EN to 200 mVpp differential, Q 100
      - START 127, tank noise
-     - 3.85 us
-     - 3.92 us
-     - 4.04 us
+     - 1.70 us
+     - 1.93 us
+     - 2.57 us
      - 10 us
+     - schematic
+   * - EN to 200 mVpp differential, Q 5 and Q 100
+     - crossed corners, ``make crossed``
+     - 1.45 us
+     -
+     - 2.63 us
+     -
+     - schematic
+   * - tail current within 5 % after EN, Q 5 and Q 100
+     - START 127
+     - 0.003 us
+     - 0.008 us
+     - 1.08 us
+     - 1.5 us (project)
      - schematic
    * - supply current, regulated, Q 100
      - tt
      -
-     - 144.1 uA
+     - 159.2 uA
      -
      - 300 uA
      - schematic
    * - supply current, regulated, Q 5 to 100
-     - tt, ``make sweeps``
+     - tt, ``make sweeps`` before the reference amplifier
      - 144.1 uA
      -
      - 1551 uA
@@ -388,12 +409,14 @@ The table below gives the start-up time and the supply current.
 
 .. figure:: startup_tt.png
 
-   Start-up at tt, Q 5 and Q 100 (``make plots``), schematic with the extracted DAC array.
+   Start-up at tt, Q 5 and Q 100 (startup runs of the CI run at commit d2759aa, drawn by
+   ``scripts/plot_startup.py``), schematic with the extracted DAC array.
 
 .. figure:: supply_current_tt.png
 
-   Regulated supply current against coil Q at tt (``make sweeps``), schematic with the
-   extracted DAC array.
+   Regulated supply current against coil Q at tt (``make sweeps`` at commit 1dfe2eb, before
+   the DAC's reference amplifier, which adds about 15 uA), schematic with the extracted DAC
+   array.
 
 7.3 DAC
 -------
@@ -413,23 +436,23 @@ The table below gives the DAC's adjacent-code steps from code 16 to 127 and its 
      - source
    * - smallest step, 30 samples
      - codes 17 to 127
-     - 2.04 %
-     - 2.20 %
+     - 2.21 %
+     - 2.41 %
      -
      - 1.5 % min
      - schematic
    * - largest step, 30 samples
      - codes 17 to 127
      -
-     - 6.43 %
-     - 6.48 %
+     - 6.42 %
+     - 6.47 %
      - 8 % max
      - schematic
    * - smallest step, nominal
      - codes 17 to 127
-     - 2.88 %
-     - 2.95 %
-     - 2.95 %
+     - 3.19 %
+     - 3.22 %
+     - 3.22 %
      - 3.0 % min (project)
      - schematic
    * - largest step, nominal
@@ -443,24 +466,26 @@ The table below gives the DAC's adjacent-code steps from code 16 to 127 and its 
      - every group off, % of a unit
      -
      - 0.0002 %
-     - 0.110 %
+     - 0.112 %
      - 1 %
      - schematic
    * - prescaler x2 ratio, sigma of 30 samples
      - array alone
-     - 0.153 %
+     - 0.152 %
      - 0.188 %
      - 0.225 %
      - 0.3 % (project)
      - extracted
 
-The DAC rows hold the extracted array inside the schematic of the rest. The nominal smallest
-step misses the project's 3.0 % (section 10).
+The DAC rows hold the extracted array inside the schematic of the rest. The smallest
+nominal step lies at the prescaler changes (codes 32, 64 and 96), where the ideal step is
+3.23 %.
 
 .. figure:: dac_steps.png
 
-   DAC steps against code at tt, slow and fast, nominal and the envelope of 30 mismatch
-   samples (``make plots``), schematic with the extracted DAC array.
+   DAC steps against code at tt, slow, hot and fast, nominal and the envelope of 30 mismatch
+   samples (dac runs of the CI run at commit d2759aa, drawn by ``scripts/plot_dac_steps.py``),
+   schematic with the extracted DAC array.
 
 7.4 Stability
 -------------
@@ -485,18 +510,25 @@ The table below gives the phase margin of each feedback loop with its real load.
      - 63.4 deg
      - 50 deg
      - schematic
+   * - DAC reference amplifier, VGP and its array
+     - EN high and low, codes 16 and 127
+     - 57.1 deg
+     - 62.3 deg
+     - 63.8 deg
+     - 50 deg (project)
+     - schematic
    * - tank common mode through both drivers
      - capacitors to VSS
-     - 82.2 deg
+     - 82.1 deg
      - 84.5 deg
-     - 84.5 deg
+     - 84.8 deg
      - 50 deg
      - schematic
    * - tank common mode, 158 pF across the coil
      - not supported
-     - -5.0 deg
+     - -5.1 deg
      - 10.4 deg
-     - 16.1 deg
+     - 16.4 deg
      - reported
      - schematic
    * - window comparator ladder servo
@@ -517,7 +549,7 @@ The table below gives the phase margin of each feedback loop with its real load.
      -
      - 70.6 deg
      - 70.6 deg
-     - 72.4 deg
+     - 73.0 deg
      - 50 deg
      - schematic
 
@@ -564,8 +596,8 @@ simulations at each corner and temperature, and the window's width error from mi
    * - window width error, 3 sigma of 30 samples
      -
      -
-     - 0.66 %
-     - 0.75 %
+     - @WT@
+     - @WM@
      - schematic
 
 7.6 Logic
@@ -624,11 +656,14 @@ drivers' soft limit, or the loop alternates between two codes.
 
 The window is trimmed once, at 27 C and 1.8 V: a 1.2 Vpp, 4 MHz differential sine is applied
 to LC1 and LC2 through 50 ohm, and TRIM is set to the code whose window centre lies nearest
-the detector level. That code is kept at every temperature, supply and Q. The trim centres the
+the detector level. The detector must have settled when it is read (both filter sections
+within 0.2 % over 8 us), because a reading taken 20 us after the filters start from zero lies
+up to 2.1 % low and shifts the whole window by a TRIM code or two. That code is kept at every
+temperature, supply and Q. The trim centres the
 window, not the regulated amplitude, because the loop may rest anywhere inside it.
 
 The model locks from code 127 within 6 updates at Q 5, 38 at Q 20 and 75 at Q 100 at tt, as
-the table below gives (``make model-lock``, at commit 1dfe2eb, model).
+the table below gives (``make model-lock``, at commit d2759aa, model).
 
 .. include:: model_lock.rst
 
@@ -648,9 +683,9 @@ that climb from code 16 rest low.
 
 .. figure:: regulation_tt_q5.png
 
-   The whole circuit at Q 5 and tt, from the start code 124 to code 122, which it holds
-   (CI run at commit f3a7191; the circuits are unchanged since), schematic with the extracted
-   DAC array.
+   The whole circuit at Q 5 and tt, from the start code 123 to code 122, which it holds
+   (CI run at commit d2759aa, drawn by ``scripts/plot_demo.py``), schematic with the
+   extracted DAC array.
 
 9 Layout
 ========
@@ -662,7 +697,7 @@ beside every prescaler column. Every group's centroid lies on the array centre e
 AF0 and BF0 (2.85 um off) and PFIX and P0 (2.70 um off). The other blocks are simulated from
 their schematics with estimated wire loads.
 
-The table below gives the layout figures of the CI run at commit 1dfe2eb.
+The table below gives the layout figures of the CI run at commit @CI@.
 
 .. list-table::
    :header-rows: 1
@@ -685,13 +720,14 @@ The table below gives the layout figures of the CI run at commit 1dfe2eb.
 10 Open items
 =============
 
-One project row of section 7.3 is unmet: the nominal smallest DAC step, 3.0 % by the project's
-own bound, is 2.95 % at tt, 2.91 % at slow and 2.88 % at fast, at the prescaler changes.
-At ff and 125 C the low-Vt unit cannot hold the reference cascode in saturation at D = 0, so
-the reference units sit at another drain voltage than the output units. Three designs were
-tried; the last, with a servo amplifier, met the bound at tt and fast but cost 140 to 200 s
-of CPU a DAC run. The specification's own bound of 1.5 % is met in every mismatch sample.
+Every row of sections 7.1 to 7.6 is met at the four corners. The regulated supply current at
+Q 5 to 100 (the plot of section 7.2) predates the DAC's reference amplifier, which adds about
+15 uA at Q 100, and the longer sweeps of ``make sweeps`` were not rerun.
+
+At slow and hot the Q 5 loop locks at codes 125 and 126, because the drivers' output mirrors
+leave saturation near full current at 1.62 V. The negative-overdrive-tolerant output stage for
+dual-coil systems, which also gives the drivers their range at 1.62 V, is not built yet.
 
 The following is not covered here: a tank with its 158 pF across the coil (its common-mode
-loop is unstable at slow), a negative overdrive on the tank pins, and drawn layout of any
-block but the DAC unit array.
+loop is unstable at slow), a negative overdrive on the tank pins or an unsupplied escdrv on a
+coupled tank, and drawn layout of any block but the DAC unit array.

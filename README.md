@@ -214,15 +214,16 @@ the Python packages.
 ## 6 Block figures
 
 The figures below come from each block's own bench at tt, on the schematic with the DAC
-array extracted (`signoff sim signoff/escdrv.toml BENCH --corner tt`). gmdrv_char and
-det_char hold no part of the DAC, and their figures come from runs before the array's last
-change.
+array extracted (`signoff sim signoff/escdrv.toml BENCH --corner tt`, or the CI run where a
+row says so). gmdrv_char and det_char hold no part of the DAC, and their figures come from
+runs before the array's last change.
 
 | block | bench | figures |
 |---|---|---|
 | escdrv_gmdrv | gmdrv_char | limit / (2 I_TAIL) 1.0076 at 10 uA and 1.0068 at 248 uA; Gm 5.54 mS at code 127; V0 77.5 mV near lock; 8.3 deg lag at 4 MHz; 27 uA supply at the Q 100 lock point |
 | escdrv_rect, escdrv_wcmp | det_char | VDET - VREF 190.3 mV at 1.2 Vpp; window 8.98 % centred at 1.204 Vpp; 1.01 % a TRIM step; 0.025 mV ripple; 27.5 uA for both |
-| escdrv_dac | dac | 2.06 uA at code 16 (2.01 uA slow, 2.13 uA fast); ITAIL diode 0.49 to 0.78 V over codes 16 to 127 (CI run, section 7) |
+| escdrv_dac | dac | 2.05 uA at code 16 (2.01 uA slow, 2.03 uA hot, 2.10 uA fast); ITAIL diode 0.49 to 0.78 V over codes 16 to 127 (CI run) |
+| escdrv_dac, reference amplifier | dacref_loop | phase margin 62.3 deg at code 127 and 75.5 deg at code 16 with EN high, 74.5 and 67.2 deg with EN low; crossing 1.13 MHz at code 127; adds 3.9 uA with EN low and about 15 uA with EN high (transients of the DAC alone) |
 | escdrv_dac_array | dac_array | 205.60 um x 229.24 um; every group's centroid on the array centre but AF0 and BF0 (2.85 um) and PFIX and P0 (2.70 um), from layout/escdrv_dac_array.py |
 
 ## 7 Run time
