@@ -223,9 +223,10 @@ table below gives.
 7 Electrical characteristics
 ============================
 
-Every figure below comes from the CI run of commit @CI@ on 20 December 2026 (``.ci/run``
+Every figure below comes from the CI run of commit 235039b on 20 December 2026 (``.ci/run``
 on a clean clone with an empty HOME, ``signoff run`` of both configurations) unless its row
-names another run. The tag gives its source: model (the Python loop model in ``model/``, with
+names another run. The CI run at commit d2759aa gave the same figures, and the plots come
+from it. The tag gives its source: model (the Python loop model in ``model/``, with
 its parameters from block simulations at the same corner), schematic (every block as its
 schematic with estimated wire loads, the DAC array extracted) or extracted (the DAC array
 alone, from its layout). Typ is the tt corner (1.8 V, 27 C), and min and max are taken over
@@ -596,8 +597,8 @@ simulations at each corner and temperature, and the window's width error from mi
    * - window width error, 3 sigma of 30 samples
      -
      -
-     - @WT@
-     - @WM@
+     - 0.66 %
+     - 0.75 %
      - schematic
 
 7.6 Logic
@@ -697,7 +698,7 @@ beside every prescaler column. Every group's centroid lies on the array centre e
 AF0 and BF0 (2.85 um off) and PFIX and P0 (2.70 um off). The other blocks are simulated from
 their schematics with estimated wire loads.
 
-The table below gives the layout figures of the CI run at commit @CI@.
+The table below gives the layout figures of the CI run at commit 235039b.
 
 .. list-table::
    :header-rows: 1

@@ -265,29 +265,29 @@ from the CI run named in the README (section 3) unless the entry names another r
        diode-connected reference recovered slowly (D7).
      - VGP is driven by the reference amplifier of ``escdrv_dac`` (failure notes 50 and
        51).
-     - startup and tail_settle at four corners, Q 5 and Q 100: @R16CI@. Crossed corners
-       (``make crossed``): @R16X@.
+     - startup and tail_settle at four corners, Q 5 and Q 100: start-up at most 3.22 us (hot, Q 5), tail within 1.08 us (hot, Q 100). Crossed corners
+       (``make crossed``): start-up 1.45 to 2.63 us, tail within 1.10 us.
    * - R17
      - serious
      - The model's loop rested 0.93 to 2.51 % below the target at tt, slow and hot, which
        looked like a supply drift of the window.
      - The trim read the detector before its filters settled (failure note 44). It now
        reads it settled and checks that it has. The supply term itself is 0.1 to 0.25 %.
-     - window_drift at four corners and at -40 and 125 C: @R17CI@. Model amplitude
-       row: @R17M@.
+     - window_drift at four corners and at -40 and 125 C: -0.20 to +0.20 %. Model amplitude
+       row: at most 4.88 % (slow, -40 C), against 6.94 % before the fix.
    * - R18
      - serious
      - At 1.62 V the cascoded output mirrors leave saturation at full current, so Q 5
        locks at codes 125 to 127 with a compressed top step.
      - Not built yet: the output stage of the dual-coil mode.
-     - pending: q5_lock_code. Top bench at Q 5 today: @R18CI@.
+     - pending: q5_lock_code. Top bench at Q 5 today: codes 122 at tt and fast, 125 at slow and 126 at hot.
    * - R19
      - serious
      - The top bench at hot and Q 100 found no start code within its four calibration
        phases.
      - The search brackets the threshold with two adjacent measured codes and fails after
        eight phases with every code in its message (failure note 46).
-     - top at four corners: @R19CI@; crossed corners: @R19X@.
+     - top at four corners: every run holds a code after a step between adjacent codes, held error at most 4.89 %; crossed corners: every run holds, held error at most 7.28 % (ff with high passives, Q 5).
    * - R20
      - minor
      - Without the compiled logic a bench ran on with every code line low.
@@ -299,7 +299,7 @@ from the CI run named in the README (section 3) unless the entry names another r
      - dac_nominal_min stayed at 2.88 to 2.95 % after three designs (D1).
      - Fourth design: the reference amplifier holds the reference cascode's drain and the
        prescaler drains at the prescaler gate voltage (failure note 19).
-     - dac_nominal_min: @R21CI@.
+     - dac_nominal_min: 3.22, 3.19, 3.22 and 3.22 % at tt, slow, hot and fast.
    * - R22
      - minor
      - Without the README's pip line ``make demo`` simulated for 7 minutes and then
@@ -320,7 +320,7 @@ from the CI run named in the README (section 3) unless the entry names another r
      - A fourth corner brings one whole signoff run to about 160 CPU minutes.
      - The top bench's calibration and regulation stop as soon as they have what they
        measure (failure note 47).
-     - README run-time table at four corners: @R24@.
+     - README run-time table at four corners: 131 CPU minutes of bench runs at four corners, faults included, and 162.9 minutes by the count of the CI run at commit 235039b.
    * - R25
      - fatal
      - Ties closed only for a pin below -Vt leave the regulated swing on dead pins
@@ -339,7 +339,7 @@ from the CI run named in the README (section 3) unless the entry names another r
        minutes.
      - The amplitude rows run at tt, slow and fast only (the lock), and the top run is
        shorter; the dual bench is not built yet.
-     - README run-time table: @R24@.
+     - README run-time table: 131 CPU minutes of bench runs at four corners, faults included, and 162.9 minutes by the count of the CI run at commit 235039b.
    * - R28
      - serious
      - An output mirror in each slice moves the limit at a slice switch by about 1.3 %

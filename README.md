@@ -64,13 +64,15 @@ ESD and board.
 
 The table below gives every row at the four corners of the specification's range, with the
 worst of 30 mismatch samples where the row has them. Every figure comes from the `signoff run`
-of `.ci/run` on a clean clone with an empty HOME on 20 December 2026 at commit @CI@
+of `.ci/run` on a clean clone with an empty HOME on 20 December 2026 at commit 235039b
 (section 7). Transistor rows are on the schematic of every block but the DAC unit array, which
 is extracted from its layout (tagged "extracted"). Model rows come from the Python loop model
 in `model/`, whose parameters come from block simulations at the same corner. "tt" is 1.8 V
 and 27 C, "slow" ss at 1.62 V and -40 C with high resistors and capacitors, "hot" ss at 1.62 V
 and 125 C with high ones, "fast" ff at 1.98 V and 125 C with low ones. The datasheet
-(doc/datasheet.rst) gives the same figures as electrical characteristics.
+(doc/datasheet.rst) gives the same figures as electrical characteristics. An earlier CI run
+at commit d2759aa, with the same circuits and benches but the window width row at tt only,
+gave the same figures to every printed digit, and the plots below come from it.
 
 | row | limit | tt | slow | hot | fast | status |
 |---|---|---|---|---|---|---|
@@ -98,7 +100,7 @@ and 125 C with high ones, "fast" ff at 1.98 V and 125 C with low ones. The datas
 | wcmp_servo_pm (project row) | 50 deg | 90.4 deg | 104.5 deg | 90.1 deg | 77.7 deg | met |
 | wcmp_vrefbuf_pm (project row) | 50 deg | 74.3 deg | 82.0 deg | 78.6 deg | 68.0 deg | met |
 | wcmp_vi_pm (project row) | 50 deg | 70.6 deg | 72.4 deg | 73.0 deg | 71.4 deg | met |
-| wcmp_width_err, 3 sigma of 30 samples (project row) | 0.85 % | @W@ | met |
+| wcmp_width_err, 3 sigma of 30 samples (project row) | 0.85 % | 0.66 % | 0.63 % | 0.69 % | 0.75 % | met |
 | prescale_ratio, sigma of 30 samples, array alone (extracted, project row) | 0.3 % | 0.188 % | 0.225 % | 0.152 % | 0.153 % | met |
 | prescale_nominal, array alone (extracted, project row) | 0.1 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | below 1e-6 % | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0 failures, 0 unknown outputs | | | | met |
@@ -229,40 +231,49 @@ runs before the array's last change.
 ## 7 Run time
 
 The table below gives the CPU time (user and system) of one run of each bench and its runs in
-one whole `signoff run` of both configurations, faults included. Each run was copied from the
-CI run's folders and run again alone under the same start-up file, six at a time on the
-8-core machine for top and start-up and one at a time for the rest, on 20 December 2026. Where
-a bench has samples, the worst of its nominal run and two samples is taken for all its runs.
+one whole `signoff run` of both configurations at four corners, faults included. The plain
+decks were run again from the CI run's folders at commit d2759aa with ngspice alone, four at a
+time on the 8-core machine. The command benches (top, startup, model, window_drift, logic,
+flow) were timed as lone `signoff sim` runs of one corner each, which include signoff's own
+set-up of a few seconds; top ran four at a time, and startup, model and window_drift four
+to eight at a time beside other runs, so their figures are on the high side. Where a bench
+has samples, the worst of its nominal run and two samples is taken for all its runs.
 Netlisting, extraction, DRC and LVS are left out; `.ci/run` prints the CPU time of everything
 it ran.
 
-| bench | CPU of one run, tt / slow / fast | runs | product |
+| bench | CPU of one run, tt / slow / hot / fast | runs | product |
 |---|---|---|---|
-| top | Q 5: 390 / 306 / 274 s; Q 100: 490 / 526 / 474 s | 6 | 41.0 min |
-| startup | Q 5: 166 / 176 / 136 s; Q 100: 183 / 179 / 162 s | 6 | 16.7 min |
-| wcmp_window | 8.4 / 8.9 / 9.8 s | 3 x 30 | 13.5 min |
-| dac | 6.0 / 11.1 / 3.5 s | 3 x 31 | 10.8 min |
-| refbuf | 23.2 / 31.2 / 21.9 s | 3 + 3 (fault) | 2.5 min |
-| cmloop | 27.5 / 43.7 / 35.3 s | 3 | 1.8 min |
-| dac_array | 0.8 s at most | 3 x 31 + 3 (fault) | 1.3 min |
-| wcmp_loop | 6.2 / 6.0 / 7.1 s | 3 | 0.3 min |
-| model | 168 / 147 / 122 s; 140 s at tt and -40 C | 9 + 1 (fault) | 28.0 min |
-| flow | 246 s | 1 | 4.1 min |
-| logic | 9 to 20 s | 1 + 1 (fault) | 0.7 min |
-| total | | | 121 min |
+| top | Q 5: 257 / 312 / 189 / 217 s; Q 100: 308 / 411 / 360 / 348 s | 8 | 40.0 min |
+| startup | Q 5: 182 / 160 / 174 / 194 s; Q 100: 170 / 162 / 146 / 130 s | 8 | 22.0 min |
+| model | 140 s at 27 C, 167 s at -40 C, 117 s at 125 C (tt); 94 / 126 s (slow, -40 / 125 C); 119 s (hot); 74 / 281 s (fast, 125 / -40 C) | 10 + 1 (fault) | 23.7 min |
+| wcmp_window | 9.4 s at most | 4 x 30 | 18.8 min |
+| dac | 3.7 / 5.1 / 5.7 / 4.8 s | 4 x 31 | 10.0 min |
+| refbuf | 28.4 / 35.8 / 28.1 / 29.3 s | 4 + 4 (fault) | 4.1 min |
+| window_drift | 28.6 / 22.7 / 23.5 / 36.3 s at -40 C; 26.4 / 22.9 / 22.9 / 28.2 s at 125 C | 8 | 3.5 min |
+| flow | 200 s | 1 | 3.3 min |
+| cmloop | 31.3 / 45.2 / 39.7 / 32.1 s | 4 | 2.5 min |
+| dac_array | 0.9 s at most | 4 x 31 + 4 (fault) | 1.5 min |
+| dacref_loop | 8.8 / 9.0 / 8.4 / 11.0 s | 4 | 0.6 min |
+| wcmp_loop | 5.1 / 5.1 / 4.1 / 5.8 s | 4 | 0.3 min |
+| logic | 8.4 s | 1 + 1 (fault) | 0.3 min |
+| total | | | 131 min |
 
-The dac times are lone runs of the nominal decks after the bench gained its `.nodeset`
-guesses (failure note 33), which the CI run below also ran. The model's times are lone runs of
-commit 1dfe2eb's bench on signoff's header and netlist of each corner; signoff runs it nine times (tt at 27, -40
-and 125 C, and slow and fast at their own temperature twice and at the other extreme once),
-and each of its runs is counted at 168 s, the largest measured. Its planted fault reruns it
-once at tt. The flow's time is one `signoff sim` of the bench on the same machine, and the
-logic's four such runs took 9 to 20 s of user time on a busy machine. The total is within the
-bound of 180 CPU minutes. Before the dac bench had its guesses and every bench simulated the
-merged extraction of the array, the same table came to about 205 minutes (failure notes 33
-and 34). The last whole CI run (`.ci/run` on a clean clone beside a copy of ../shared,
-with an empty HOME, at commit 1dfe2eb on 20 December 2026) took 1085 s on 8 cores, and its
-own count of CPU time, everything included, was 112.3 min user and 2.4 min system.
+signoff runs the model bench at tt at 27, -40 and 125 C, at slow and fast at their own
+temperature twice (the amplitude rows' temperatures include it) and at the other extreme
+once, and at hot at 125 C only. Its run at fast and -40 C takes 281 s, because the DAC sweep
+inside it needs gmin stepping there: the dc guesses of the shared DAC circuit are taken at
+slow. The total is within the budget of 170 CPU minutes and the bound of 180. The top run
+meets its own budget of 4 CPU minutes at Q 5 at hot and fast only, and of 6 minutes at
+Q 100 at tt and fast: a run that starts two codes below lock (slow and hot at Q 100) or at
+code 127 (slow at Q 5) needs three updates, each about 100 s at Q 100 and 50 s at Q 5
+(failure note 47).
+
+The last whole CI run (`.ci/run` on a clean clone beside a copy of ../shared, with an empty
+HOME, at commit 235039b on 20 December 2026) took 1424 s on 8 cores, and its own count of CPU
+time, everything included, was 159.8 min user and 3.1 min system. That is more than the
+table's 131 minutes, because signoff ran about eight simulations at a time on the eight cores,
+which made each run some 25 to 35 % slower than alone, and because it includes the
+extraction, DRC, LVS, netlisting and the tests.
 
 The top and start-up benches set `xtrtol=7`, because ngspice otherwise forces trtol to 1 for
 XSPICE parts and triples the time points of the tank.
