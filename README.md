@@ -149,13 +149,14 @@ first update after which it holds a code and has shown a step between adjacent c
 (failure note 47). The code sequences of the CI run were 123 122 and 51 52 at tt, 127 126 125
 and 50 51 52 at slow, 127 126 and 51 52 53 at hot, and 123 122 and 51 52 53 at fast, at Q 5
 and Q 100. At slow the Q 5 loop still locks at code 125 with the upper step compressed,
-because the output mirrors lose headroom at 1.62 V; that belongs to the output stage that is
+because the output mirrors lose headroom at 1.62 V. That belongs to the output stage, which is
 not built yet.
 
 The array's gate line VGP is held by the reference amplifier (section 1), so the EN edge no
 longer delays the tail: it settles within 1.08 us, and start-up takes at most 3.22 us at the
-four corners. Standby current with EN low rises by 3.9 uA at tt, and the regulated supply
-current at Q 100 by 15 uA, for the amplifier's 4 uA tail and its 8:1 push-pull output.
+four corners. Standby current with EN low rises by 3.9 uA at tt (a transient of the DAC alone,
+run by hand), and the regulated supply current at Q 100 by 15 uA (144.1 uA in the CI run at
+commit 1dfe2eb), for the amplifier's 4 uA tail and its 8:1 push-pull output.
 
 The crossed corners (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, and ss and ff with their
 passives at the opposite extreme) are run by `make crossed`, which now includes the startup
