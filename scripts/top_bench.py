@@ -407,13 +407,18 @@ def reaches(amplitude, threshold, climbing):
     return amplitude >= threshold if climbing else amplitude > threshold
 
 
+def nearest_code(amplitudes, threshold):
+    """Measured code whose amplitude lies nearest the threshold in ratio, the lower one on a tie."""
+    return min(amplitudes, key=lambda code: (abs(math.log(amplitudes[code] / threshold)), code))
+
+
 def crossing_code(amplitudes, threshold, climbing):
     """Lowest code whose amplitude, scaled by unit count, reaches the threshold.
 
     The scale comes from the measured code nearest the threshold. Returns 128
     when no code reaches it.
     """
-    source = min(amplitudes, key=lambda code: (abs(math.log(amplitudes[code] / threshold)), code))
+    source = nearest_code(amplitudes, threshold)
     for code in range(16, 128):
         if reaches(amplitudes[source] * table_units(code) / table_units(source), threshold, climbing):
             return code
@@ -456,14 +461,14 @@ def search_step(amplitudes, threshold, climbing):
     if above == below + 1:
         return "start", below if climbing else min(below + START_OFFSET_LOW_Q, 127)
     crossing = crossing_code(amplitudes, threshold, climbing)
-    source = min(amplitudes, key=lambda code: (abs(math.log(amplitudes[code] / threshold)), code))
+    source = nearest_code(amplitudes, threshold)
     target = crossing if not reaches(amplitudes[source], threshold, climbing) else crossing - 1
     return "measure", min(max(target, below + 1), above - 1)
 
 
 def scaled_amplitude(amplitudes, threshold, code):
     """Amplitude expected at code, scaled from the measured code nearest the threshold."""
-    source = min(amplitudes, key=lambda other: (abs(math.log(amplitudes[other] / threshold)), other))
+    source = nearest_code(amplitudes, threshold)
     return amplitudes[source] * table_units(code) / table_units(source)
 
 
