@@ -1,0 +1,47 @@
+* ---------------------------------------------------------------------------
+* escdrv_pinwell.sp : well and gate control of the tank pins
+* ---------------------------------------------------------------------------
+
+.subckt escdrv_pinwell VDD VSS PIN NWH PWL PON PONB
+
+* ---------------------------------------------------------------------------
+* Supply detect
+* ---------------------------------------------------------------------------
+* PON sits at VDD while the chip is supplied and falls to PWL without supply.
+* PONB is its complement between VSS and NWH. Neither draws static current.
+XMPON    PON    VSS    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ on once VDD clears one PMOS threshold
+XMPOFF   PON    PONB   PWL    PWL  sky130_fd_pr__nfet_01v8      w=0.42 l=4     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ weak, XMPON wins while VDD rises
+XMBON    PONB   PON    VSS    VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ holds PONB at VSS against pin coupling
+XMBOFF   PONB   PON    NWH    NWH  sky130_fd_pr__pfet_01v8      w=0.42 l=4     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ weak, XMBON wins while VDD rises
+XCPON    PON    VSS                sky130_fd_pr__cap_mim_m3_1     w=10   l=10   $ 0.2 pF against pin coupling
+XCPONB   PONB   VSS                sky130_fd_pr__cap_mim_m3_1     w=10   l=10   $ as XCPON
+
+* ---------------------------------------------------------------------------
+* High well, VDD when supplied and PIN above it without supply
+* ---------------------------------------------------------------------------
+* Each pin has its own wells, so no tie can join the two pins. A tie closes
+* once PIN is a threshold beyond its rail. Closer in, the wells follow PIN
+* through its own junctions. A tie gated from the other pin was tried and
+* dropped, because it also closes with both pins high and then lifts the low
+* well or the output gate to the pins.
+XMNW0    NWH    PONB   VDD    NWH  sky130_fd_pr__pfet_01v8      w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ about 300 ohm to VDD when supplied
+XMNW1    NWH    VDD    PIN    NWH  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ PIN above VDD
+
+* ---------------------------------------------------------------------------
+* Low well, VSS when supplied and PIN below it without supply
+* ---------------------------------------------------------------------------
+XMPW0    PWL    PON    VSS    PWL  sky130_fd_pr__nfet_01v8      w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ about 150 ohm to VSS when supplied
+XMPW1    PWL    VSS    PIN    PWL  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ PIN below VSS
+
+* ---------------------------------------------------------------------------
+* Deep n-well under the low well
+* ---------------------------------------------------------------------------
+* The kit's well diodes are given in metres. In square microns their series
+* resistance falls to picohms and ngspice resolves their current only in
+* steps of about 30 uA, so the well capacitance is estimated beside them.
+XDPW     PWL    NWH    sky130_fd_pr__model__parasitic__diode_pw2dn  area=150e-12 perim=50e-6  $ 10 um by 15 um well
+XDSUB    VSS    NWH    sky130_fd_pr__model__parasitic__diode_ps2dn  area=300e-12 perim=70e-6  $ deep n-well 15 um by 20 um
+CwPW     PWL    NWH    60f                                                                    $ estimated, 0.4 fF/um2
+CwDN     NWH    VSS    40f                                                                    $ estimated, 0.1 fF/um2
+
+.ends escdrv_pinwell
