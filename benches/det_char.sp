@@ -4,6 +4,7 @@ det_char : amplitude detector and window comparator characterisation
 * ---------------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/escdrv_rect.sp
+.include ../circuits/escdrv_pinwell.sp
 .include ../circuits/escdrv_wcmp.sp
 .param vdd=1.8
 
@@ -48,7 +49,9 @@ RT0   t0s   t0   1k
 * ---------------------------------------------------------------------------
 * Detector and window comparator
 * ---------------------------------------------------------------------------
-XR    vdd 0 en ibr lc1 lc2 vdet vref escdrv_rect
+XPW1  vdd 0 lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell
+XPW2  vdd 0 lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell
+XR    vdd 0 en ibr lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 escdrv_rect
 XW    vdd 0 en ibw vwref t0 t0 t2 t0 t4 vdet vref cmp_hi cmp_lo escdrv_wcmp
 CHI   cmp_hi 0   5f
 CLO   cmp_lo 0   5f

@@ -1,6 +1,7 @@
 gmdrv_char
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/escdrv_gmdrv.sp
+.include ../circuits/escdrv_pinwell.sp
 .param vdd=1.8
 
 * ---------------------------------------------------------------------------
@@ -44,7 +45,8 @@ RINP      inp_s     inp       1k
 VOB       out_b     0         {vdd/2}
 VOUT      out       out_b     dc 0 ac 0 sin(0 0 4meg 0 0 180)
 
-X1        vdd 0 en inp mid out itail e0 e1 e2 e3 escdrv_gmdrv
+XPW       vdd 0 out nwh pwl pon ponb escdrv_pinwell
+X1        vdd 0 en inp mid out itail e0 e1 e2 e3 nwh pwl pon ponb escdrv_gmdrv
 
 .save v(vdd) v(inp) v(itail) i(vout) i(vit) i(vd) i(vdd)
 

@@ -11,7 +11,7 @@ XMT1     ITX    ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=80   l=2     a
 XMT2     ITAIL  ITAIL  ITX    VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2 as=23.2 pd=160.58 ps=160.58    m=4 $ 16 times the W/L of XMT1
 .ends escdrv_gmdrv_input
 
-.subckt escdrv_gmdrv VDD VSS EN INP INN OUT ITAIL E0 E1 E2 E3
+.subckt escdrv_gmdrv VDD VSS EN INP INN OUT ITAIL E0 E1 E2 E3 NWH PWL PON PONB
 
 * ---------------------------------------------------------------------------
 * Slice enables

@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt escdrv_rect VDD VSS EN IBIAS LC1 LC2 VDET VREF
++ NWH1 PWL1 PON1 PONB1 NWH2 PWL2 PON2 PONB2
 
 * EN is not used. The detector runs whenever the supply is up, so VDET has
 * settled by the time the amplitude loop is enabled.
