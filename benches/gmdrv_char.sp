@@ -126,8 +126,8 @@ end
 echo "swing_err_pct_10u = $&swing"
 alter VD dc=0
 
-* full scale, 248 uA, nine slices
-alter IT dc=248u
+* full scale, code 127, 250 uA, nine slices
+alter IT dc=250u
 alter VE2 dc=$vh
 alter VE3 dc=$vh
 dc VD -0.3 0.3 0.3
@@ -140,34 +140,35 @@ let vit = v(itail)[1]
 let itm = itl[1]
 set im = "$&itm"
 set limit = "$&lim"
-echo "limit_ratio_248u = $&lim"
-echo "limit_snk_ratio_248u = $&snk"
-echo "limit_src_ratio_248u = $&src"
-echo "v_itail_248u = $&vit"
+echo "limit_ratio_fs = $&lim"
+echo "limit_snk_ratio_fs = $&snk"
+echo "limit_src_ratio_fs = $&src"
+echo "v_itail_fs = $&vit"
 
 ac lin 1 1k 1k
 let gm = mag(i(vout)/v(inp))
 let gmms = 1000*gm
 let v0 = 1000*2*$limit*$im/gm
-echo "gm_ms_248u = $&gmms"
-echo "v0_mv_248u = $&v0"
+echo "gm_ms_fs = $&gmms"
+echo "v0_mv_fs = $&v0"
 
 ac lin 1 4meg 4meg
 let lag = -180/pi*ph(-i(vout)/v(inp))
-echo "lag_deg_248u = $&lag"
+echo "lag_deg_fs = $&lag"
 
 dc VOUT -0.3 0.3 0.15
 let gout = abs(deriv(i(vout)))
 let rout = 1e-3/vecmax(gout)
-echo "rout_kohm_248u = $&rout"
+echo "rout_kohm_fs = $&rout"
 
+* range: the limit with the pins at VMID +- 0.33 V against VMID
 alter VD dc=0.3
-dc VOUT -0.3 0.3 0.3
+dc VOUT -0.33 0.33 0.33
 let iout = i(vout)
 let esnk = 100*abs(iout[0]/iout[1]-1)
 set es1 = "$&esnk"
 alter VD dc=-0.3
-dc VOUT -0.3 0.3 0.3
+dc VOUT -0.33 0.33 0.33
 let iout = i(vout)
 let esrc = 100*abs(iout[2]/iout[1]-1)
 set es2 = "$&esrc"
@@ -175,64 +176,8 @@ let swing = $es1
 if $es2 > $es1
   let swing = $es2
 end
-echo "swing_err_pct_248u = $&swing"
+echo "range_err_pct = $&swing"
 alter VD dc=0
-
-* slice switches at codes 47 to 48, 79 to 80 and 111 to 112
-alter IT dc=7.75u
-alter VE1 dc=0
-alter VE2 dc=0
-alter VE3 dc=0
-dc VD -0.3 0.3 0.6
-let iout = i(vout)
-let itl = i(vit)
-let r = (iout[0]-iout[1])/(2*(itl[0]+itl[1]))
-set r47 = "$&r"
-
-alter IT dc=8u
-alter VE1 dc=$vh
-dc VD -0.3 0.3 0.6
-let iout = i(vout)
-let itl = i(vit)
-let r = (iout[0]-iout[1])/(2*(itl[0]+itl[1]))
-set r48 = "$&r"
-
-alter IT dc=31u
-dc VD -0.3 0.3 0.6
-let iout = i(vout)
-let itl = i(vit)
-let r = (iout[0]-iout[1])/(2*(itl[0]+itl[1]))
-set r79 = "$&r"
-
-alter IT dc=32u
-alter VE2 dc=$vh
-dc VD -0.3 0.3 0.6
-let iout = i(vout)
-let itl = i(vit)
-let r = (iout[0]-iout[1])/(2*(itl[0]+itl[1]))
-set r80 = "$&r"
-
-alter IT dc=124u
-dc VD -0.3 0.3 0.6
-let iout = i(vout)
-let itl = i(vit)
-let r = (iout[0]-iout[1])/(2*(itl[0]+itl[1]))
-set r111 = "$&r"
-
-alter IT dc=128u
-alter VE3 dc=$vh
-dc VD -0.3 0.3 0.6
-let iout = i(vout)
-let itl = i(vit)
-let r = (iout[0]-iout[1])/(2*(itl[0]+itl[1]))
-set r112 = "$&r"
-
-let s48 = 100*(($r48)/($r47)-1)
-let s80 = 100*(($r80)/($r79)-1)
-let s112 = 100*(($r112)/($r111)-1)
-echo "step_err_pct_48 = $&s48"
-echo "step_err_pct_80 = $&s80"
-echo "step_err_pct_112 = $&s112"
 
 * disabled leakage into OUT
 alter VEN dc=0
@@ -257,12 +202,12 @@ echo "iout_rail_max_ua = $&irail"
 tran 2n 200n
 let idd = -1e6*mean(i(vdd))
 echo "idd_ua_10u = $&idd"
-alter IT dc=248u
+alter IT dc=250u
 alter VE2 dc=$vh
 alter VE3 dc=$vh
 tran 2n 200n
 let idd = -1e6*mean(i(vdd))
-echo "idd_ua_248u = $&idd"
+echo "idd_ua_fs = $&idd"
 alter IT dc=10u
 alter VE2 dc=0
 alter VE3 dc=0

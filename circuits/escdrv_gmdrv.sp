@@ -7,7 +7,7 @@
 * The DAC output sees only this diode, so the DAC bench loads each output
 * with it alone.
 .subckt escdrv_gmdrv_input VSS ITAIL ITX
-XMT1     ITX    ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=80   l=2     ad=23.2 as=23.2 pd=160.58 ps=160.58        $ ITAIL under 1.0 V at 250 uA, slow corner
+XMT1     ITX    ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=240  l=2     ad=69.6 as=69.6 pd=480.58 ps=480.58        $ ITAIL under 1.0 V at 250 uA, slow corner
 XMT2     ITAIL  ITAIL  ITX    VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2 as=23.2 pd=160.58 ps=160.58    m=4 $ 16 times the W/L of XMT1
 .ends escdrv_gmdrv_input
 
@@ -54,170 +54,98 @@ XLE4     on4    off4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  a
 XLF4     on4    off4   VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 
 * ---------------------------------------------------------------------------
-* Tail mirror and cascode bias
+* Tail mirror
 * ---------------------------------------------------------------------------
 * ITAIL is mirrored 1:1 into the shared tail. Both sides are self-cascoded, so
 * the lower devices see nearly the same drain voltage as the tail node moves.
 XINPUT   VSS    ITAIL  itx    escdrv_gmdrv_input
-XMT3     tx     ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=80   l=2     ad=23.2 as=23.2 pd=160.58 ps=160.58        $ 1:1 copy of XMT1
+XMT3     tx     ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=240  l=2     ad=69.6 as=69.6 pd=480.58 ps=480.58        $ 1:1 copy of XMT1
 XMT4     tail   ITAIL  tx     VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2 as=23.2 pd=160.58 ps=160.58    m=4 $ 1:1 copy of XMT2
 
-* cascode gates
-XMBP     vcasp  vcasp  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1    l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58            $ vcasp about 0.83 V below VDD at 1 uA
-XRBP     vcasp  VSS    VSS         sky130_fd_pr__res_high_po      w=0.35 l=1075 $ 1 Mohm, 1 uA
-XMBN     vcasn  vcasn  VSS    VSS  sky130_fd_pr__nfet_01v8      w=1    l=3     ad=0.29 as=0.29 pd=2.58 ps=2.58            $ vcasn about 0.72 V at 1 uA
-XRBN     VDD    vcasn  VSS         sky130_fd_pr__res_high_po      w=0.35 l=1075 $ 1 Mohm, 1 uA
-XC1      vcasp  VDD                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ 0.45 pF, filters the gate coupling
-XC2      vcasn  VSS                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ as XC1
 
 * ---------------------------------------------------------------------------
-* Input pair and mirror slices
+* Input pairs
 * ---------------------------------------------------------------------------
-* A slice is switched at its pair gates, so no switch stands in the tail
-* current path. Every mirror is a low-voltage cascode with its diode on the
-* cascode drain, so diode and copy run at nearly one drain voltage. The output
-* mirrors have two units each, so I_M = 2 I_TAIL. A slice that is off also
-* has its PMOS cascodes off, because the off low-threshold PMOS mirrors leak
-* enough at 125 C to shift the limit at low codes.
+* Every slice drains into the two shared mirrors below, so the limit is
+* B ITAIL whichever slices conduct. A slice is switched in its common source,
+* where the switch only degenerates the pair, and its gates sit on INP and INN
+* without a switch, so no slice device has a source or drain on a pin.
 
 * always-on slice
-XM1_0    a1_0   gp_0   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58          $ weak inversion near lock, V0 near 2nUT
-XM2_0    a2_0   gn_0   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58          $ matches XM1_0
-XMS1_0   gp_0   en     INP    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ input switch, pole far above 4 MHz
-XMS2_0   gp_0   enb    INP    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ passes INP near VDD
-XMS3_0   gn_0   en     INN    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS1_0
-XMS4_0   gn_0   enb    INN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS2_0
-XMS5_0   gp_0   enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, holds the slice off
-XMS6_0   gn_0   enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, holds the slice off
-XMG1_0   vcp_0  en     vcasp  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, cascode gate switch
-XMG2_0   vcp_0  enb    vcasp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, cascode gate switch
-XMG3_0   vcp_0  en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, turns the cascodes off
-XMP1_0   x1_0   a1_0   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ W/L 16 keeps the pair drain up at 28 uA
-XMC1_0   a1_0   vcp_0  x1_0   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ W/L 27, low VSG leaves XMP1_0 saturated
-XMP2_0   x2_0   a2_0   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ matches XMP1_0
-XMC2_0   a2_0   vcp_0  x2_0   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ matches XMC1_0
-XMP3_0   x3_0   a1_0   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ 1:1 copy of the INP side
-XMC3_0   a3_0   vcp_0  x3_0   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ matches XMC1_0
-XMN3_0   y3_0   a3_0   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58          $ narrow, so VGS clears the cascode source
-XMD3_0   a3_0   vcasn  y3_0   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58          $ W/L 19, low VGS leaves XMN3_0 saturated
-XMP4_0   x4_0   a2_0   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=2 $ two units, B = 2
-XMC4_0   OUT    vcp_0  x4_0   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=2 $ two units
-XMN4_0   y4_0   a3_0   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=2 $ two units, B = 2
-XMD4_0   OUT    vcasn  y4_0   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=2 $ two units
-XMU1_0   a1_0   en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, holds the slice off
-XMU2_0   a2_0   en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, holds the slice off
-XMU3_0   a3_0   enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ minimum, holds the slice off
+XM1_0    a1     INP    s_0    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ weak inversion near lock, V0 near 2nUT
+XM2_0    a2     INN    s_0    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matches XM1_0
+XMS_0    s_0    en     tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58      $ about 250 ohm, a tenth of 1/gm at full scale
 
 * slice on E0
-XM1_1    a1_1   gp_1   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58          $ as XM1_0
-XM2_1    a2_1   gn_1   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58          $ as XM2_0
-XMS1_1   gp_1   on1    INP    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS1_0
-XMS2_1   gp_1   off1   INP    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS2_0
-XMS3_1   gn_1   on1    INN    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS3_0
-XMS4_1   gn_1   off1   INN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS4_0
-XMS5_1   gp_1   off1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS5_0
-XMS6_1   gn_1   off1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS6_0
-XMG1_1   vcp_1  on1    vcasp  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG1_0
-XMG2_1   vcp_1  off1   vcasp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG2_0
-XMG3_1   vcp_1  on1    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG3_0
-XMP1_1   x1_1   a1_1   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ as XMP1_0
-XMC1_1   a1_1   vcp_1  x1_1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ as XMC1_0
-XMP2_1   x2_1   a2_1   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ as XMP2_0
-XMC2_1   a2_1   vcp_1  x2_1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ as XMC2_0
-XMP3_1   x3_1   a1_1   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ as XMP3_0
-XMC3_1   a3_1   vcp_1  x3_1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ as XMC3_0
-XMN3_1   y3_1   a3_1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58          $ as XMN3_0
-XMD3_1   a3_1   vcasn  y3_1   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58          $ as XMD3_0
-XMP4_1   x4_1   a2_1   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=2 $ as XMP4_0
-XMC4_1   OUT    vcp_1  x4_1   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=2 $ as XMC4_0
-XMN4_1   y4_1   a3_1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=2 $ as XMN4_0
-XMD4_1   OUT    vcasn  y4_1   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=2 $ as XMD4_0
-XMU1_1   a1_1   on1    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU1_0
-XMU2_1   a2_1   on1    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU2_0
-XMU3_1   a3_1   off1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU3_0
+XM1_1    a1     INP    s_1    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ as XM1_0
+XM2_1    a2     INN    s_1    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ as XM2_0
+XMS_1    s_1    on1    tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58      $ as XMS_0
 
 * slice on E1
-XM1_2    a1_2   gp_2   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58          $ as XM1_0
-XM2_2    a2_2   gn_2   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58          $ as XM2_0
-XMS1_2   gp_2   on2    INP    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS1_0
-XMS2_2   gp_2   off2   INP    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS2_0
-XMS3_2   gn_2   on2    INN    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS3_0
-XMS4_2   gn_2   off2   INN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as XMS4_0
-XMS5_2   gp_2   off2   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS5_0
-XMS6_2   gn_2   off2   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS6_0
-XMG1_2   vcp_2  on2    vcasp  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG1_0
-XMG2_2   vcp_2  off2   vcasp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG2_0
-XMG3_2   vcp_2  on2    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG3_0
-XMP1_2   x1_2   a1_2   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ as XMP1_0
-XMC1_2   a1_2   vcp_2  x1_2   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ as XMC1_0
-XMP2_2   x2_2   a2_2   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ as XMP2_0
-XMC2_2   a2_2   vcp_2  x2_2   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ as XMC2_0
-XMP3_2   x3_2   a1_2   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58          $ as XMP3_0
-XMC3_2   a3_2   vcp_2  x3_2   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58            $ as XMC3_0
-XMN3_2   y3_2   a3_2   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58          $ as XMN3_0
-XMD3_2   a3_2   vcasn  y3_2   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58          $ as XMD3_0
-XMP4_2   x4_2   a2_2   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=2 $ as XMP4_0
-XMC4_2   OUT    vcp_2  x4_2   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=2 $ as XMC4_0
-XMN4_2   y4_2   a3_2   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=2 $ as XMN4_0
-XMD4_2   OUT    vcasn  y4_2   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=2 $ as XMD4_0
-XMU1_2   a1_2   on2    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU1_0
-XMU2_2   a2_2   on2    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU2_0
-XMU3_2   a3_2   off2   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU3_0
+XM1_2    a1     INP    s_2    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ as XM1_0
+XM2_2    a2     INN    s_2    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ as XM2_0
+XMS_2    s_2    on2    tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58      $ as XMS_0
 
 * two slices on E2
-XM1_3    a1_3   gp_3   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58      m=2 $ as XM1_0
-XM2_3    a2_3   gn_3   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58      m=2 $ as XM2_0
-XMS1_3   gp_3   on3    INP    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=2 $ as XMS1_0
-XMS2_3   gp_3   off3   INP    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=2 $ as XMS2_0
-XMS3_3   gn_3   on3    INN    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=2 $ as XMS3_0
-XMS4_3   gn_3   off3   INN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=2 $ as XMS4_0
-XMS5_3   gp_3   off3   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS5_0
-XMS6_3   gn_3   off3   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS6_0
-XMG1_3   vcp_3  on3    vcasp  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG1_0
-XMG2_3   vcp_3  off3   vcasp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG2_0
-XMG3_3   vcp_3  on3    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG3_0
-XMP1_3   x1_3   a1_3   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=2 $ as XMP1_0
-XMC1_3   a1_3   vcp_3  x1_3   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=2 $ as XMC1_0
-XMP2_3   x2_3   a2_3   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=2 $ as XMP2_0
-XMC2_3   a2_3   vcp_3  x2_3   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=2 $ as XMC2_0
-XMP3_3   x3_3   a1_3   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=2 $ as XMP3_0
-XMC3_3   a3_3   vcp_3  x3_3   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=2 $ as XMC3_0
-XMN3_3   y3_3   a3_3   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=2 $ as XMN3_0
-XMD3_3   a3_3   vcasn  y3_3   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=2 $ as XMD3_0
-XMP4_3   x4_3   a2_3   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=4 $ as XMP4_0
-XMC4_3   OUT    vcp_3  x4_3   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=4 $ as XMC4_0
-XMN4_3   y4_3   a3_3   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=4 $ as XMN4_0
-XMD4_3   OUT    vcasn  y4_3   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=4 $ as XMD4_0
-XMU1_3   a1_3   on3    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU1_0
-XMU2_3   a2_3   on3    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU2_0
-XMU3_3   a3_3   off3   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU3_0
+XM1_3    a1     INP    s_3    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58  m=2 $ as XM1_0
+XM2_3    a2     INN    s_3    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58  m=2 $ as XM2_0
+XMS_3    s_3    on3    tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58  m=2 $ as XMS_0
 
 * four slices on E3
-XM1_4    a1_4   gp_4   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58      m=4 $ as XM1_0
-XM2_4    a2_4   gn_4   tail   VSS  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5   ad=11.6 as=11.6 pd=80.58 ps=80.58      m=4 $ as XM2_0
-XMS1_4   gp_4   on4    INP    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=4 $ as XMS1_0
-XMS2_4   gp_4   off4   INP    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=4 $ as XMS2_0
-XMS3_4   gn_4   on4    INN    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=4 $ as XMS3_0
-XMS4_4   gn_4   off4   INN    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58 as=0.58 pd=4.58 ps=4.58        m=4 $ as XMS4_0
-XMS5_4   gp_4   off4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS5_0
-XMS6_4   gn_4   off4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMS6_0
-XMG1_4   vcp_4  on4    vcasp  VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG1_0
-XMG2_4   vcp_4  off4   vcasp  VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=0.35  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG2_0
-XMG3_4   vcp_4  on4    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMG3_0
-XMP1_4   x1_4   a1_4   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=4 $ as XMP1_0
-XMC1_4   a1_4   vcp_4  x1_4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=4 $ as XMC1_0
-XMP2_4   x2_4   a2_4   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=4 $ as XMP2_0
-XMC2_4   a2_4   vcp_4  x2_4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=4 $ as XMC2_0
-XMP3_4   x3_4   a1_4   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=4 $ as XMP3_0
-XMC3_4   a3_4   vcp_4  x3_4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=4 $ as XMC3_0
-XMN3_4   y3_4   a3_4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=4 $ as XMN3_0
-XMD3_4   a3_4   vcasn  y3_4   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=4 $ as XMD3_0
-XMP4_4   x4_4   a2_4   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.75  ad=3.48 as=3.48 pd=24.58 ps=24.58      m=8 $ as XMP4_0
-XMC4_4   OUT    vcp_4  x4_4   VDD  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.75  ad=5.8 as=5.8 pd=40.58 ps=40.58        m=8 $ as XMC4_0
-XMN4_4   y4_4   a3_4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.5  l=0.75  ad=1.305 as=1.305 pd=9.58 ps=9.58      m=8 $ as XMN4_0
-XMD4_4   OUT    vcasn  y4_4   VSS  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.75  ad=4.06 as=4.06 pd=28.58 ps=28.58      m=8 $ as XMD4_0
-XMU1_4   a1_4   on4    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU1_0
-XMU2_4   a2_4   on4    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU2_0
-XMU3_4   a3_4   off4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58          $ as XMU3_0
+XM1_4    a1     INP    s_4    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58  m=4 $ as XM1_0
+XM2_4    a2     INN    s_4    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58  m=4 $ as XM2_0
+XMS_4    s_4    on4    tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58  m=4 $ as XMS_0
+
+* ---------------------------------------------------------------------------
+* Shared mirrors
+* ---------------------------------------------------------------------------
+* Low-voltage cascodes with the diode on the cascode drain, so diode and copy
+* run at one drain voltage. Output units are twice the diode, B = 2.
+XMP1     x1     a1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58      $ VSG near 0.8 V at 250 uA, slow corner, so a1 clears the pair
+XMC1     a1     vcasp  x1     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  ad=20.3 as=20.3 pd=140.58 ps=140.58      $ Vdsat near 0.12 V at full scale
+XMP2     x2     a2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58      $ as XMP1
+XMC2     d2     vcasp  x2     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  ad=20.3 as=20.3 pd=140.58 ps=140.58      $ as XMC1
+XMR2     a2     PONB   d2     VDD  sky130_fd_pr__pfet_01v8      w=100   l=0.15  ad=29.0 as=29.0 pd=200.58 ps=200.58      $ replica of XMSP at half its current, so XMC2 sees the drain voltage of XMC4
+XMP3     x3     a1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58      $ 1:1 copy of the INP side
+XMC3     a3     vcasp  x3     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  ad=20.3 as=20.3 pd=140.58 ps=140.58      $ as XMC1
+XMN3     y3     a3     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=18    l=0.5   ad=5.22 as=5.22 pd=36.58 ps=36.58      $ VGS near 0.7 V at 250 uA
+XMD3     a3     vcasn  y3     VSS  sky130_fd_pr__nfet_01v8_lvt  w=200   l=0.25  ad=58.0 as=58.0 pd=400.58 ps=400.58      $ Vdsat near 0.1 V at full scale
+XMP4     x4     a2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58  m=2 $ two units, B = 2
+XMC4     xp     vcasp  x4     VDD  sky130_fd_pr__pfet_01v8_lvt  w=120   l=0.35  ad=34.8 as=34.8 pd=240.58 ps=240.58  m=2 $ two units
+XMN4     y4     a3     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=18    l=0.5   ad=5.22 as=5.22 pd=36.58 ps=36.58  m=2 $ two units, B = 2
+XMD4     xn     vcasn  y4     VSS  sky130_fd_pr__nfet_01v8_lvt  w=200   l=0.25  ad=58.0 as=58.0 pd=400.58 ps=400.58  m=2 $ two units
+
+* cascode gates
+XMBP     vcasp  vcasp  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ vcasp about 0.83 V below VDD at 1 uA
+XRBP     vcasp  VSS    VSS         sky130_fd_pr__res_high_po      w=0.35 l=1075 $ 1 Mohm, 1 uA
+XMBN     vcasn  vcasn  VSS    VSS  sky130_fd_pr__nfet_01v8      w=1     l=3     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ vcasn about 0.72 V at 1 uA
+XRBN     VDD    vcasn  VSS         sky130_fd_pr__res_high_po      w=0.35 l=1075 $ 1 Mohm, 1 uA
+XCBP     vcasp  VDD                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ 0.45 pF, filters the gate coupling
+XCBN     vcasn  VSS                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ as XCBP
+
+* disabled
+XMU1     a1     en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
+XMU2     a2     en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
+XMU3     a3     enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
+
+* ---------------------------------------------------------------------------
+* Pin switches
+* ---------------------------------------------------------------------------
+* The only devices on OUT. Supplied, PONB and PON hold them on. Without supply
+* their gates and wells follow the pin (escdrv_pinwell), so neither conducts
+* and no mirror junction sees the pin. Both have a regular threshold, because
+* a low-threshold switch conducts while its gate is still a few hundred mV off
+* the pin.
+XMSP     OUT    PONB   xp     NWH  sky130_fd_pr__pfet_01v8      w=200   l=0.15  ad=58.0 as=58.0 pd=400.58 ps=400.58      $ about 100 ohm with the pin at 1.14 V, slow corner
+XMSN     OUT    PON    xn     PWL  sky130_fd_pr__nfet_01v8      w=30    l=0.15  ad=8.7 as=8.7 pd=60.58 ps=60.58      $ about 60 ohm, isolated p-well
+XDPW     PWL    NWH    sky130_fd_pr__model__parasitic__diode_pw2dn  area=80e-12 perim=36e-6  $ p-well of XMSN, 8 um by 10 um
+XDSUB    VSS    NWH    sky130_fd_pr__model__parasitic__diode_ps2dn  area=180e-12 perim=54e-6  $ deep n-well 12 um by 15 um
+CwPW     PWL    NWH    35f                                                                    $ estimated, 0.4 fF/um2
+CwDN     NWH    VSS    20f                                                                    $ estimated, 0.1 fF/um2
+
+* estimated wire loads
+Cwa1     a1     VSS    60f
+Cwa2     a2     VSS    60f
+Cwtail   tail   VSS    40f
 
 .ends escdrv_gmdrv

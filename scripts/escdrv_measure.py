@@ -184,6 +184,14 @@ def held_error(entries, target):
     return worst, results
 
 
+def held_code(entries):
+    """Highest code that the record holds, from update_amplitudes entries."""
+    codes = [value for _, value, _, held in entries if held]
+    if not codes:
+        raise MeasureError("no held update in the record")
+    return max(codes)
+
+
 def largest_step(entries):
     """Largest relative amplitude step between adjacent codes, in percent.
 

@@ -44,10 +44,12 @@ FIRST_UPDATE_EDGES = 53
 HIGH_Q = 20
 
 # A climb at high Q starts at the last code below the start threshold, and a
-# fall at low Q at the first code above the window, or at code 127. At most
-# three updates are simulated.
-START_OFFSET_LOW_Q = 1
-UPDATES = 3
+# fall at low Q one code above the first code above the window, or at code
+# 127, because a code that settles within a few tenths of a percent of the
+# window edge may hold and leave no step in the record. At most four updates
+# are simulated.
+START_OFFSET_LOW_Q = 2
+UPDATES = 4
 
 # Calibration: the core and tank run at fixed codes without the logic, first
 # at a guess from the hard limit. Each phase starts clean at the amplitude
@@ -58,10 +60,12 @@ UPDATES = 3
 # start threshold, and fails after CALIBRATION_PHASES phases.
 CALIBRATION_TIME = 3.6e-6
 CALIBRATION_PHASES = 8
-# The settled estimate of a phase was 3.7 % below the amplitude that the
-# regulation run then held at Q 100 and fast, so a climbing start must be
-# estimated at least this far below the window's lower edge.
-START_MARGIN = 0.04
+# The settled estimate of a phase was up to 5.7 % below the amplitude that
+# the regulation run then held at Q 100, because the tank common mode settles
+# from its operating point for several microseconds after the kick and the
+# drive rises with it. A climbing start must be estimated at least this far
+# below the window's lower edge.
+START_MARGIN = 0.07
 # The settled amplitudes near lock were 0.86 to 0.94 of the hard limit
 # estimate at Q 5 and 100, tt and hot. The factor places the first phase
 # only; the search itself needs no such figure.
@@ -617,6 +621,7 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
     trim_bits = [(trim >> bit) & 1 for bit in range(5)]
     code_ic = [f"v({pin})={vdd if bit else 0}" for pin, bit in zip(CODE_PINS, code_bits(start))]
     detector_ic = [f"v({DETECTOR_NODES[node]})={value:.6f}" for node, value in detector.items()]
+    pin_ic = [f"v(lc1)={vdd / 2 + start_vpp / 4:.6f}", f"v(lc2)={vdd / 2 - start_vpp / 4:.6f}"]
     deck = deck_head("whole circuit regulation", workdir, with_logic=True) + [
         "VDD vdd 0 {vdd}",
         "IREF vdd iref 1u",
@@ -638,8 +643,11 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
         "+ d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 cmp_hi cmp_lo lc1 lc2 escdrv_core",
         f"XTANK lc1 lc2 escdrv_tank q={q} kick={start_vpp / 2:.6f}",
         # The logic's outputs are low in the operating point, so the code
-        # lines are held at the start code there.
-        ".ic " + " ".join(code_ic + detector_ic),
+        # lines are held at the start code there. The pins start at VDD / 2,
+        # because the common mode of the operating point, set by the driven
+        # limits alone, lies tens of mV below the oscillating one, and the
+        # drive rises for several microseconds while it settles.
+        ".ic " + " ".join(code_ic + detector_ic + pin_ic),
         ".control",
         "set num_threads=1",
         "save v(lc1) v(lc2) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) i(VDD)",
@@ -732,6 +740,7 @@ def main():
     idd = measure.mean_over(time, table["idd"], time[-1] - period, time[-1])
     print(f"updates = {len(entries)}")
     print(f"held_updates = {len(held)}")
+    print(f"lock_code = {measure.held_code(entries)}")
     print(f"amp_err_signed_pct = {worst:.3f}")
     print(f"amp_err_pct = {abs(worst):.3f}")
     if step is not None:

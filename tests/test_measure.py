@@ -114,6 +114,22 @@ def test_update_inside_a_code_change_is_left_out():
     assert [moment for moment, _, _, _ in entries] == pytest.approx([22e-6, 32e-6, 42e-6], abs=STEP)
 
 
+def test_held_code_known_answer():
+    entries = [(0, 123, 1.30, False), (1, 122, 1.25, False), (2, 121, 1.21, True)]
+    assert measure.held_code(entries) == 121
+
+
+@pytest.mark.parametrize("order", [(121, 122), (122, 121)])
+def test_held_code_is_the_highest_in_either_order(order):
+    entries = [(k, value, 1.2, True) for k, value in enumerate(order)] + [(2, 125, 1.4, False)]
+    assert measure.held_code(entries) == 122
+
+
+def test_held_code_without_a_held_update_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.held_code([(0, 123, 1.30, False), (1, 122, 1.25, False)])
+
+
 def test_largest_step_known_answer():
     entries = [(0, 50, 1.00, False), (1, 51, 1.05, False), (2, 52, 1.071, True)]
     assert measure.largest_step(entries) == pytest.approx(5.0, abs=1e-6)

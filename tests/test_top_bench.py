@@ -47,9 +47,9 @@ def test_climb_starts_below_the_bracket():
     assert 50 in codes and 51 in codes
 
 
-def test_fall_starts_at_the_first_code_above_the_window():
+def test_fall_starts_one_code_above_the_first_code_above_the_window():
     start, codes = search(amplitudes(), 1.21, False, 60)
-    assert start == 52
+    assert start == 53
     assert 51 in codes and 52 in codes
 
 
@@ -229,9 +229,10 @@ def calibrate(tmp_path, monkeypatch, truth, q=100):
 
 
 def test_calibration_brackets_the_start(tmp_path, monkeypatch):
+    # threshold 1.14 x 0.93 = 1.060 Vpp: code 48 settles at 1.011, code 49 at 1.074
     start, codes = calibrate(tmp_path, monkeypatch, lambda code: 1.2 * bench.table_units(code) / 76)
-    assert start == 49
-    assert codes[-2:] in ([49, 50], [50, 49])
+    assert start == 48
+    assert codes[-2:] in ([48, 49], [49, 48])
 
 
 def test_calibration_without_a_bracket_names_the_codes(tmp_path, monkeypatch):
