@@ -31,8 +31,36 @@ XMN4  CO    PN3   VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * CO is high while LC2 is above LC1
 XMN5  SELA  CO    VSS   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small first gate keeps CO fast
 XMP5  SELA  CO    VDD   VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS width
-XMN6  SELB  SELA  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two switch gates
+XMN6  SELB  SELA  VSS   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives two gate drivers
 XMP6  SELB  SELA  VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the NMOS width
+
+* ---------------------------------------------------------------------------
+* Switch gate drivers
+* ---------------------------------------------------------------------------
+* Each gate swings between the wells of its own pin. Without supply PON falls
+* to PWL and PONB rises to NWH, so both rails of a driver meet and the NMOS
+* switch gates sit at PWL and the PMOS switch gates at NWH.
+XMG1N GN1   SELB  PWL1  PWL1 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the PWL1 well, so GN1 can follow PWL1 below VSS; L 0.5 limits crossover current
+XMG1P GN1   SELB  PON1  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ GN1 stays at or below VDD; 1 ns into the switch gate
+XMH1P GP1   SELA  NWH1  NWH1 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ in the NWH1 well, so GP1 can follow NWH1 above VDD
+XMH1N GP1   SELA  PONB1 VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ GP1 stays at or above VSS
+XMG2N GN2   SELA  PWL2  PWL2 sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMG1N
+XMG2P GN2   SELA  PON2  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMG1P
+XMH2P GP2   SELB  NWH2  NWH2 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMH1P
+XMH2N GP2   SELB  PONB2 VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMH1N
+
+* ---------------------------------------------------------------------------
+* Switch p-well bias
+* ---------------------------------------------------------------------------
+* The switch NMOS sit in a p-well of their own (BN), held at VDD/2 while
+* powered. With the p-well on VSS the regular-Vt switches leave a dead band
+* around VMID at ss, 1.62 V and -40 C, and the detector reads 10 % high.
+* Without supply both ties are off and BN floats below the lower pin.
+XMW1  BNB   BNB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two equal diodes in their own wells halve VDD; 5 nA at tt, 50 nA at fast
+XMW2  VSS   VSS   BNB   BNB  sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMW1
+XMT1  BNB   PON1  BNT   BN   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once PON1 falls, carries only well leakage
+XMT2  BNT   PON2  BN    BN   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once PON2 falls
+XCBN  BN    VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF holds BN within 15 mV against the swing on RX
 
 * ---------------------------------------------------------------------------
 * Rectifier switches and the matched reference switch
@@ -40,14 +68,37 @@ XMP6  SELB  SELA  VDD   VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.4
 * RX follows the higher pin, RXR follows the pins' own midpoint through an
 * always-on copy. The reference is the tank common mode, not VMID, because at
 * Q 100 the weak drivers let the common mode sit 20 mV off VMID.
-XRM1  LC1   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm, 2 Mohm across the tank costs 1.3 % of Q at Q 100
-XRM2  LC2   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ matched to XRM1
-XMS1N LC1   SELA  RX    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on resistance small against the 500 kohm filter input
-XMS1P LC1   SELB  RX    VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt conducts at VMID + 0.3 V from 1.62 V
-XMS2N LC2   SELB  RX    VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XMS1N
-XMS2P LC2   SELA  RX    VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XMS1P
-XMS3N PMID  VDD   RXR   VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, copies the switch resistance
-XMS3P PMID  VSS   RXR   VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ always on, copies the switch resistance
+XRM1  LC1   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm, 4 Mohm across the pins, 0.5 uA at +-1 V without supply
+XRM2  LC2   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ matched to XRM1
+XMS1N LC1   GN1   RX    BN   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the crossing, where the PMOS is weakest at 1.62 V
+XMS1P LC1   GP1   RX    NWH1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the top of the swing; L 0.15, as a longer PMOS has a higher Vt
+XMS2N LC2   GN2   RX    BN   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMS1N
+XMS2P LC2   GP2   RX    NWH2 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMS1P
+XMS3N PMID  PON1  RXR   BN   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while powered, copies the switch resistance
+XMS3P PMID  PONB1 RXR   NWH1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on while powered, copies the switch resistance
+
+* ---------------------------------------------------------------------------
+* Isolated wells
+* ---------------------------------------------------------------------------
+* One deep n-well for each pin, on that pin's NWH. Pin 1's holds the BN and
+* PWL1 p-wells, pin 2's holds PWL2. Diodes in metres, wells estimated beside.
+XDBN   BN    NWH1 sky130_fd_pr__model__parasitic__diode_pw2dn area=120e-12 perim=44e-6 $ 10 um by 12 um well
+XDPW1  PWL1  NWH1 sky130_fd_pr__model__parasitic__diode_pw2dn area=16e-12  perim=16e-6 $ 4 um by 4 um well
+XDSUB1 VSS   NWH1 sky130_fd_pr__model__parasitic__diode_ps2dn area=300e-12 perim=70e-6 $ deep n-well 15 um by 20 um
+XDPW2  PWL2  NWH2 sky130_fd_pr__model__parasitic__diode_pw2dn area=16e-12  perim=16e-6 $ as XDPW1
+XDSUB2 VSS   NWH2 sky130_fd_pr__model__parasitic__diode_ps2dn area=64e-12  perim=32e-6 $ deep n-well 8 um by 8 um
+CwBN   BN    NWH1 48f $ estimated, 0.4 fF/um2
+CwPW1  PWL1  NWH1 7f
+CwDN1  NWH1  VSS  30f $ estimated, 0.1 fF/um2
+CwPW2  PWL2  NWH2 7f
+CwDN2  NWH2  VSS  7f
+
+* estimated wire loads
+CwRX   RX    VSS  10f
+CwGN1  GN1   VSS  3f
+CwGP1  GP1   VSS  3f
+CwGN2  GN2   VSS  3f
+CwGP2  GP2   VSS  3f
 
 * ---------------------------------------------------------------------------
 * Two-pole filters, detector and reference
