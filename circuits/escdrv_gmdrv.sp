@@ -7,8 +7,8 @@
 * The DAC output sees only this diode, so the DAC bench loads each output
 * with it alone.
 .subckt escdrv_gmdrv_input VSS ITAIL ITX
-XMT1     ITX    ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=240  l=2     ad=69.6 as=69.6 pd=480.58 ps=480.58        $ ITAIL under 1.0 V at 250 uA, slow corner
-XMT2     ITAIL  ITAIL  ITX    VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2 as=23.2 pd=160.58 ps=160.58    m=4 $ 16 times the W/L of XMT1
+XMT1     ITX    ITAIL  VSS    VSS  sky130_fd_pr__nfet_01v8      w=240  l=2     ad=69.6 as=69.6 pd=480.58 ps=480.58        $ wide, so the tail keeps 0.15 V at 250 uA, slow corner
+XMT2     ITAIL  ITAIL  ITX    VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2 as=23.2 pd=160.58 ps=160.58    m=4 $ 5 times the W/L of XMT1
 .ends escdrv_gmdrv_input
 
 .subckt escdrv_gmdrv VDD VSS EN INP INN OUT ITAIL E0 E1 E2 E3 NWH PWL PON PONB
@@ -102,7 +102,7 @@ XMS_4    s_4    on4    tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  
 * Low-voltage cascodes with the diode on the cascode drain, so diode and copy
 * run at one drain voltage. Output units are twice the diode, B = 2.
 XMP1     x1     a1     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58      $ VSG near 0.8 V at 250 uA, slow corner, so a1 clears the pair
-XMC1     a1     vcasp  x1     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  ad=20.3 as=20.3 pd=140.58 ps=140.58      $ Vdsat near 0.12 V at full scale
+XMC1     a1     vcasp  x1     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  ad=20.3 as=20.3 pd=140.58 ps=140.58      $ narrow, it sits in triode on a1 near lock
 XMP2     x2     a2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58      $ as XMP1
 XMC2     d2     vcasp  x2     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  ad=20.3 as=20.3 pd=140.58 ps=140.58      $ as XMC1
 XMR2     a2     PONB   d2     VDD  sky130_fd_pr__pfet_01v8      w=100   l=0.15  ad=29.0 as=29.0 pd=200.58 ps=200.58      $ replica of XMSP at half its current, so XMC2 sees the drain voltage of XMC4
@@ -111,15 +111,15 @@ XMC3     a3     vcasp  x3     VDD  sky130_fd_pr__pfet_01v8_lvt  w=70    l=0.35  
 XMN3     y3     a3     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=18    l=0.5   ad=5.22 as=5.22 pd=36.58 ps=36.58      $ VGS near 0.7 V at 250 uA
 XMD3     a3     vcasn  y3     VSS  sky130_fd_pr__nfet_01v8_lvt  w=200   l=0.25  ad=58.0 as=58.0 pd=400.58 ps=400.58      $ Vdsat near 0.1 V at full scale
 XMP4     x4     a2     VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=36    l=0.5   ad=10.44 as=10.44 pd=72.58 ps=72.58  m=2 $ two units, B = 2
-XMC4     xp     vcasp  x4     VDD  sky130_fd_pr__pfet_01v8_lvt  w=120   l=0.35  ad=34.8 as=34.8 pd=240.58 ps=240.58  m=2 $ two units
+XMC4     xp     vcasp  x4     VDD  sky130_fd_pr__pfet_01v8_lvt  w=120   l=0.35  ad=34.8 as=34.8 pd=240.58 ps=240.58  m=2 $ wider than XMC2, keeps saturated near the top of the swing
 XMN4     y4     a3     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=18    l=0.5   ad=5.22 as=5.22 pd=36.58 ps=36.58  m=2 $ two units, B = 2
 XMD4     xn     vcasn  y4     VSS  sky130_fd_pr__nfet_01v8_lvt  w=200   l=0.25  ad=58.0 as=58.0 pd=400.58 ps=400.58  m=2 $ two units
 
 * cascode gates
-XMBP     vcasp  vcasp  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ vcasp about 0.83 V below VDD at 1 uA
-XRBP     vcasp  VSS    VSS         sky130_fd_pr__res_high_po      w=0.35 l=1075 $ 1 Mohm, 1 uA
-XMBN     vcasn  vcasn  VSS    VSS  sky130_fd_pr__nfet_01v8      w=1     l=3     ad=0.29 as=0.29 pd=2.58 ps=2.58      $ vcasn about 0.72 V at 1 uA
-XRBN     VDD    vcasn  VSS         sky130_fd_pr__res_high_po      w=0.35 l=1075 $ 1 Mohm, 1 uA
+XMBP     vcasp  vcasp  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=4     ad=0.145 as=0.145 pd=1.58 ps=1.58      $ vcasp about 0.83 V below VDD at 0.5 uA
+XRBP     vcasp  VSS    VSS         sky130_fd_pr__res_high_po      w=0.35 l=2150 $ 2 Mohm, 0.5 uA
+XMBN     vcasn  vcasn  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=3     ad=0.145 as=0.145 pd=1.58 ps=1.58      $ vcasn about 0.72 V at 0.5 uA
+XRBN     VDD    vcasn  VSS         sky130_fd_pr__res_high_po      w=0.35 l=2150 $ 2 Mohm, 0.5 uA
 XCBP     vcasp  VDD                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ 0.45 pF, filters the gate coupling
 XCBN     vcasn  VSS                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ as XCBP
 

@@ -9,28 +9,31 @@
 * ---------------------------------------------------------------------------
 * PON sits at VDD while the chip is supplied and falls to PWL without supply.
 * PONB is its complement between VSS and NWH. Neither draws static current.
-XMPON    PON    VSS    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ on once VDD clears one PMOS threshold
-XMPOFF   PON    PONB   PWL    PWL  sky130_fd_pr__nfet_01v8      w=0.42 l=4     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ weak, XMPON wins while VDD rises
-XMBON    PONB   PON    VSS    VSS  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ holds PONB at VSS against pin coupling
-XMBOFF   PONB   PON    NWH    NWH  sky130_fd_pr__pfet_01v8      w=0.42 l=4     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ weak, XMBON wins while VDD rises
+XMPON    PON    VSS    VDD    VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58            $ on once VDD clears one PMOS threshold, L 0.5 for little leakage
+XMPOFF   PON    PONB   PWL    PWL  sky130_fd_pr__nfet_01v8      w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ a twentieth of XMPON, which wins while VDD rises
+XMBON    PONB   PON    VSS    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58            $ holds PONB at VSS against pin coupling, L 0.5 for little leakage
+XMBOFF   PONB   PON    NWH    NWH  sky130_fd_pr__pfet_01v8      w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ a twentieth of XMBON, which wins while VDD rises
 XCPON    PON    VSS                sky130_fd_pr__cap_mim_m3_1     w=10   l=10   $ 0.2 pF against pin coupling
 XCPONB   PONB   VSS                sky130_fd_pr__cap_mim_m3_1     w=10   l=10   $ as XCPON
+XCNWH    NWH    VDD                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ 0.45 pF, holds NWH while PIN is near VDD
+XCPWL    PWL    VSS                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ as XCNWH, while PIN is near VSS
 
 * ---------------------------------------------------------------------------
 * High well, VDD when supplied and PIN above it without supply
 * ---------------------------------------------------------------------------
-* Each pin has its own wells, so no tie can join the two pins. A tie closes
-* once PIN is a threshold beyond its rail. Closer in, the wells follow PIN
-* through its own junctions. A tie gated from the other pin was tried and
+* Each pin has its own wells, so no tie can join the two pins. The tie to a
+* rail is gated from PIN and the tie to PIN from the rail, so the well takes
+* whichever is beyond the other by a threshold. Closer in, the wells follow
+* PIN through its own junctions. A tie gated from the other pin was tried and
 * dropped, because it also closes with both pins high and then lifts the low
-* well or the output gate to the pins.
-XMNW0    NWH    PONB   VDD    NWH  sky130_fd_pr__pfet_01v8      w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ about 300 ohm to VDD when supplied
+* well to the pins.
+XMNW0    NWH    PIN    VDD    NWH  sky130_fd_pr__pfet_01v8      w=4    l=0.25  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ to VDD while PIN is a threshold below it, so it never charges a floating VDD
 XMNW1    NWH    VDD    PIN    NWH  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ PIN above VDD
 
 * ---------------------------------------------------------------------------
 * Low well, VSS when supplied and PIN below it without supply
 * ---------------------------------------------------------------------------
-XMPW0    PWL    PON    VSS    PWL  sky130_fd_pr__nfet_01v8      w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ about 150 ohm to VSS when supplied
+XMPW0    PWL    PIN    VSS    PWL  sky130_fd_pr__nfet_01v8      w=4    l=0.25  ad=1.16 as=1.16 pd=8.58 ps=8.58            $ to VSS while PIN is a threshold above it
 XMPW1    PWL    VSS    PIN    PWL  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58            $ PIN below VSS
 
 * ---------------------------------------------------------------------------

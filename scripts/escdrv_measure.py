@@ -112,12 +112,14 @@ def update_instants(time, code, period, settle=0.0, first=None):
 
     Every code change after the settle time falls on an update. The phase of
     the update grid is first, the instant of the first update, when the bench
-    knows it from its clock, and otherwise the first such change. Changes
-    before the settle time (START reaching the outputs out of reset) are not
-    updates.
+    knows it from its clock, and the grid then starts there. Otherwise the
+    phase is the first such change, and the grid reaches back to the start
+    of the record. Changes before the settle time (START reaching the outputs
+    out of reset) are not updates.
     """
     changes = [change for change in code_changes(time, code) if change[0] >= time[0] + settle]
-    if first is None:
+    known = first is not None
+    if not known:
         if not changes:
             raise MeasureError("the code never changed, so the update phase is unknown")
         first = changes[0][0]
@@ -125,7 +127,7 @@ def update_instants(time, code, period, settle=0.0, first=None):
         offset = (moment - first) / period
         if abs(offset - round(offset)) > 0.05:
             raise MeasureError(f"code change at {moment:g} s is off the update grid")
-    start = first - math.floor((first - time[0]) / period) * period
+    start = first if known else first - math.floor((first - time[0]) / period) * period
     instants = []
     moment = start
     while moment <= time[-1]:

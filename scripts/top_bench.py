@@ -588,10 +588,15 @@ def update_period(q):
 RECORD = ["vd", "idd"] + [f"c{bit}" for bit in range(7)]
 
 
-def update_grid(period):
-    """Reset release, settle time and first update instant of the logic."""
+def update_grid(period, falling=False):
+    """Reset release, settle time and first update instant of the logic.
+
+    A falling start releases the reset one update period later, so that the
+    detector has settled from its initial estimate before the first decision.
+    At low Q that estimate can sit within a percent of the window edge.
+    """
     clock_period = period / UPDATE_CYCLES
-    release = clock_period / 4
+    release = clock_period / 4 + (period if falling else 0.0)
     return release, release + 4 * clock_period, release + FIRST_UPDATE_EDGES * clock_period
 
 
@@ -614,7 +619,7 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
     codes, or after UPDATES updates.
     """
     period = update_period(q)
-    release, settle, first = update_grid(period)
+    release, settle, first = update_grid(period, falling=q < HIGH_Q)
     clock_period = period / UPDATE_CYCLES
     stop = release + period * (UPDATES + 0.1)
     start_bits = [(start >> bit) & 1 for bit in range(7)]
@@ -720,7 +725,7 @@ def main():
     progress(f"regulation from code {start}")
     table, code, period, release = regulation(workdir, vdd, q, trim, start, start_vpp, detector)
     time = table["time"]
-    _, settle, first = update_grid(period)
+    _, settle, first = update_grid(period, falling=q < HIGH_Q)
     running = time >= settle
     changes = measure.code_changes(time[running], code[running])
     sequence = " ".join([str(start)] + [str(value) for _, value in changes])

@@ -279,6 +279,14 @@ def test_update_grid_from_the_clock_without_changes():
     assert [value for _, value in held] == [52, 52, 52, 52]
 
 
+def test_clock_grid_starts_at_the_first_update():
+    # the logic leaves reset late, so the grid must not reach back before it
+    time = np.linspace(0, 100e-6, 10001)
+    code = np.full(time.shape, 52)
+    instants = measure.update_instants(time, code, 20e-6, first=33e-6)
+    assert instants == pytest.approx([33e-6, 53e-6, 73e-6, 93e-6])
+
+
 def test_change_off_the_clock_grid_fails():
     time = np.linspace(0, 100e-6, 10001)
     code = np.where(time < 23e-6, 51, 52)

@@ -120,6 +120,12 @@ def test_update_grid_of_the_logic_clock():
     assert first == pytest.approx(0.25e-6 + 53e-6)
 
 
+def test_falling_start_releases_one_period_later():
+    release, settle, first = bench.update_grid(50e-6, falling=True)
+    assert release == pytest.approx(50.25e-6)
+    assert first - release == pytest.approx(53e-6)
+
+
 def test_update_period_follows_q():
     assert bench.update_period(100) == pytest.approx(3 * (100 / (3.14159265 * 4e6) + 4e-6), rel=1e-6)
     assert bench.update_period(5) < bench.update_period(100)
