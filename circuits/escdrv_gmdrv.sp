@@ -18,38 +18,38 @@ XMT2     ITAIL  ITAIL  ITX    VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   a
 * ---------------------------------------------------------------------------
 XLN0     enb    EN     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLP0     enb    EN     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
-XLN1     en     enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
-XLP1     en     enb    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
+XLN1     ena    enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
+XLP1     ena    enb    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 
 * E0 and EN
 XLA1     off1   E0     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
-XLB1     off1   en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
+XLB1     off1   ena    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 XLC1     off1   E0     nand1  VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
-XLD1     nand1  en     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
+XLD1     nand1  ena    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLE1     on1    off1   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLF1     on1    off1   VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 
 * E1 and EN
 XLA2     off2   E1     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
-XLB2     off2   en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
+XLB2     off2   ena    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 XLC2     off2   E1     nand2  VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
-XLD2     nand2  en     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
+XLD2     nand2  ena    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLE2     on2    off2   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLF2     on2    off2   VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 
 * E2 and EN
 XLA3     off3   E2     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
-XLB3     off3   en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
+XLB3     off3   ena    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 XLC3     off3   E2     nand3  VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
-XLD3     nand3  en     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
+XLD3     nand3  ena    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLE3     on3    off3   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLF3     on3    off3   VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 
 * E3 and EN
 XLA4     off4   E3     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
-XLB4     off4   en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
+XLB4     off4   ena    VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 XLC4     off4   E3     nand4  VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
-XLD4     nand4  en     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
+XLD4     nand4  ena    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLE4     on4    off4   VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88 ps=1.88        $ minimum logic
 XLF4     on4    off4   VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15  ad=0.377 as=0.377 pd=3.18 ps=3.18          $ minimum logic
 
@@ -74,7 +74,7 @@ XMT4     tail   ITAIL  tx     VSS  sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   a
 * always-on slice
 XM1_0    a1     INP    s_0    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ weak inversion near lock, V0 near 2nUT
 XM2_0    a2     INN    s_0    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ matches XM1_0
-XMS_0    s_0    en     tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58      $ about 250 ohm, a tenth of 1/gm at full scale
+XMS_0    s_0    ena    tail   VSS  sky130_fd_pr__nfet_01v8      w=12    l=0.25  ad=3.48 as=3.48 pd=24.58 ps=24.58      $ about 250 ohm, a tenth of 1/gm at full scale
 
 * slice on E0
 XM1_1    a1     INP    s_1    VSS  sky130_fd_pr__nfet_01v8_lvt  w=20    l=0.25  ad=5.8 as=5.8 pd=40.58 ps=40.58      $ as XM1_0
@@ -116,16 +116,16 @@ XMN4     y4     a3     VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=18    l=0.5   
 XMD4     xn     vcasn  y4     VSS  sky130_fd_pr__nfet_01v8_lvt  w=200   l=0.25  ad=58.0 as=58.0 pd=400.58 ps=400.58  m=2 $ two units
 
 * cascode gates
-XMBP     vcasp  vcasp  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=4     ad=0.145 as=0.145 pd=1.58 ps=1.58      $ vcasp about 0.83 V below VDD at 0.5 uA
-XRBP     vcasp  VSS    VSS         sky130_fd_pr__res_high_po      w=0.35 l=2150 $ 2 Mohm, 0.5 uA
-XMBN     vcasn  vcasn  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=3     ad=0.145 as=0.145 pd=1.58 ps=1.58      $ vcasn about 0.72 V at 0.5 uA
-XRBN     VDD    vcasn  VSS         sky130_fd_pr__res_high_po      w=0.35 l=2150 $ 2 Mohm, 0.5 uA
+XMBP     vcasp  vcasp  VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4.2   ad=0.122 as=0.122 pd=1.42 ps=1.42      $ vcasp about 0.83 V below VDD at 0.4 uA
+XRBP     vcasp  VSS    VSS         sky130_fd_pr__res_high_po      w=0.35 l=2700 $ 2.5 Mohm, 0.4 uA
+XMBN     vcasn  vcasn  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=3.15  ad=0.122 as=0.122 pd=1.42 ps=1.42      $ vcasn about 0.72 V at 0.4 uA
+XRBN     VDD    vcasn  VSS         sky130_fd_pr__res_high_po      w=0.35 l=2700 $ 2.5 Mohm, 0.4 uA
 XCBP     vcasp  VDD                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ 0.45 pF, filters the gate coupling
 XCBN     vcasn  VSS                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ as XCBP
 
 * disabled
-XMU1     a1     en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
-XMU2     a2     en     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
+XMU1     a1     ena    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
+XMU2     a2     ena    VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
 XMU3     a3     enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58      $ minimum, holds the mirrors off
 
 * ---------------------------------------------------------------------------

@@ -68,8 +68,8 @@ XCBN  BN    VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF holds BN within 15
 * RX follows the higher pin, RXR follows the pins' own midpoint through an
 * always-on copy. The reference is the tank common mode, not VMID, because at
 * Q 100 the weak drivers let the common mode sit 20 mV off VMID.
-XRM1  LC1   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm, 4 Mohm across the pins, 0.5 uA at +-1 V without supply
-XRM2  LC2   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=2000 $ matched to XRM1
+XRM1  LC1   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 1 Mohm; more would slow the VREF path against VDET
+XRM2  LC2   PMID  VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ matched to XRM1
 XMS1N LC1   GN1   RX    BN   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the crossing, where the PMOS is weakest at 1.62 V
 XMS1P LC1   GP1   RX    NWH1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the top of the swing; L 0.15, as a longer PMOS has a higher Vt
 XMS2N LC2   GN2   RX    BN   sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XMS1N

@@ -580,3 +580,109 @@ With the amplifier's standby tail at 0.25 uA, EN low at code 16 had 42.8 deg of 
 at ff_low_hot and 43.8 deg at fast, because the crossing dropped to 41 kHz, onto the loop's
 40 kHz zero. The tail stays at 0.5 uA, and the amplifier and comparators add 3.9 uA to the
 standby current at tt.
+
+56 Deep n-well diodes in square microns
+=======================================
+
+The kit's ``diode_pw2dn`` and ``diode_ps2dn`` cards give junction capacitance and saturation
+current per square micron but series resistance per square metre. With the area in square
+microns the series resistance falls to a few picohms, and ngspice resolved the diode current
+only in steps of 2^-15 A. The first pin-well block then found an operating point with its
+p-well at -1.81 V, 0.8 V below both pins, and 10.5 uA into each pin at -1 V. The wells'
+diodes are now given in metres, where their dc current is sound but their charge is 1e12
+small, and each well's capacitance is estimated beside them as a plain capacitor.
+
+57 One well for both pins
+=========================
+
+One n-well and one p-well served both pins at first, each tied to a pin by a device gated
+from a rail. With LC1 at -1 V and LC2 at +1 V, the tie to LC2 saw the p-well at -1 V as its
+source and closed, and the pins drew 167 uA through the well. Each pin now has its own wells
+(one ``escdrv_pinwell`` a pin).
+
+58 Ties gated from the other pin
+================================
+
+Ties gated from the other pin close once the pins differ by a threshold, but they also
+close with both pins high, where the p-well's lower terminal is VSS. With both pins at
++1 V the p-well rose to +0.36 V and forward-biased its VSS junctions, 0.9 uA at ff and
+125 C. They were dropped. Within a threshold of the rails the wells follow the pin through
+its own junctions, and the switches on the pin have a regular threshold, so their leakage
+with the gate at the well stays in nA (unsupplied bench).
+
+59 Regular-threshold output mirror
+==================================
+
+A regular-threshold PMOS mirror on the pin needs 1.27 V of gate drive at 250 uA at slow
+(100 um x 0.5 um), which leaves its diode node at 0.35 V, below the input pair's tail. The
+mirrors stay low-threshold, and the pin carries only regular-threshold switches in the pin's
+wells: a 200 um PMOS with its gate at PONB and a 30 um NMOS with its gate at PON. The PMOS
+switch needs L 0.15 to conduct at 1.62 V and -40 C, and a 0.25 um switch dropped 0.3 V at
+420 uA there.
+
+60 Shared output mirrors, lag and range
+=======================================
+
+The shared mirrors see the whole range of the tail current, 10 to 250 uA, where a mirror in
+each slice saw a ninth of it at full scale. Sized for full scale at 1.62 V, their gates and
+the drains of all nine slices load the mirror nodes near lock. The lag at 4 MHz and 10 uA
+(gmdrv_char, deg at tt / hot / slow / fast) and the limit's change with the pins at
+VMID +- 0.33 V at full scale (range, %) went as follows:
+
+- Mirrors 120 um x 0.5 um with cascodes: lag 19.5 / 25.9 / 14.9 / 21.7.
+- Mirrors 17 to 36 um x 0.5 um, cascodes 160 um x 0.5 um: lag 11.3 / 18.6 / 9.6 / 23.3, and
+  the limit at full scale at slow 0.90 of B ITAIL, because the pair starved the tail (note 61).
+- The pin switch as the output cascode, its gate a current-tracking bias: the limit near lock
+  1.41 times B ITAIL at tt and the output resistance near lock 210 kohm at slow, because the
+  copy ran at a drain voltage twice the diode's.
+- Narrow diode-side cascodes (70 um), which sit in triode near lock and load the diode node
+  with their channel, and a replica of the pin switch on the diode side: lag 11.8 / 15.9 / 9.7
+  / 15.6 and range 2.7 / 5.6 / 1.7 / 2.7. This one is built.
+
+At hot the PMOS mirror needs 0.41 V of overdrive at full scale, and the pin at VMID + 0.33 V
+leaves 0.48 V for mirror, cascode and switch, so the mirror works in triode there. A mirror
+twice as wide gave range 4.4 % at hot and lag 17.4 deg. The lag near lock and the range at
+hot therefore stay above their budgets of 10 deg and 3 %, with the figures above; the limit
+over ITAIL changes by at most 0.34 % at a slice switch (slice_step).
+
+61 Tail starved at full scale
+=============================
+
+At slow with the input pair 20 um x 0.25 um, the conducting half needed 0.67 V of gate drive
+at 250 uA, and the tail sat at 0.14 V, where the tail mirror gave 90 % of ITAIL. The tail
+mirror's lower devices (XMT1 and XMT3) are three times wider, which brings it to 96 %.
+
+62 Floating VDD charged through the well
+========================================
+
+With VDD open, a pin above VDD charged VDD through the well tie to the pin and the well's
+tie to VDD, whose gate PONB then sat at VSS, because a VDD of 0.7 V already looked supplied.
+The pin wells drew 299 uA at ff, 125 C and +-1 V. The tie to VDD is now gated from the pin
+itself, so it conducts only while the pin is a threshold below VDD, and the tie of the
+p-well to VSS likewise. The pin-well block alone draws at most 37 nA a pin at ff and 125 C.
+
+63 Rectifier switches on the pin wells
+======================================
+
+- With its NMOS switches on PWL and PMOS switches on NWH, the regular-threshold switches
+  barely conducted near VMID at slow (80 to 460 kohm against the 500 kohm filter input), and
+  the detector read 9.6 % high. The NMOS switches sit in a p-well of their own, held at
+  VDD / 2 while supplied and floating below the lower pin without supply.
+- With that p-well on PMID, the lower pin's junction conducted at each peak at 125 C and
+  pulled VREF 8 mV low (detector +4 %). The p-well has its own divider and ties.
+- A divider of four diode-connected PMOS carried almost no current at slow, and coupling
+  moved the p-well to 0.91 V. It is two 0.42 um x 15 um devices.
+
+64 Top bench starts with the new output stage
+=============================================
+
+- At Q 100 the calibration's estimate at code 52 was 1.095 Vpp, where the regulation held
+  1.158 Vpp, so the run started inside the window and showed no step (window_margin
+  unmeasured). The tank common mode settles from the operating point, 0.81 V, to 0.885 V
+  for about 20 us after the kick, and the drive rises with it. The climbing start is now
+  estimated 7 % under the window, and four updates are allowed.
+- At hot and Q 5 the first update held code 124 at 1.299 Vpp (+8.3 %), because the detector,
+  started from its estimate, read 200.5 mV at the decision against a HI threshold of
+  199.4 mV and a settled reading of 205.9 mV. A falling start now comes one code higher and
+  the logic leaves reset one update period later. The measurement's update grid also reached
+  back before the first update; it now starts at the first update when the bench knows it.

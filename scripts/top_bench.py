@@ -499,12 +499,15 @@ def phase_lines(code, kick, vdd):
         f"tran 5n {CALIBRATION_TIME} 0 10n",
         "let vd = v(lc1) - v(lc2)",
         "let rectified = abs(vd)",
+        "let common = (v(lc1) + v(lc2)) / 2",
     ]
     lines += [f"meas tran cross{index} when vd=0 cross={crossing}" for index, crossing in enumerate(CROSSINGS)]
+    # The reference is the pins' own common mode, which VREF follows only
+    # through its filters, so it does not carry the operating point's offset.
     lines += [
         "meas tran mean_first avg rectified from=$&cross0 to=$&cross1",
         "meas tran mean_second avg rectified from=$&cross1 to=$&cross2",
-        "meas tran reference avg v(xcore.vref) from=$&cross1 to=$&cross2",
+        "meas tran reference avg common from=$&cross1 to=$&cross2",
         'echo "calibration = $&cross0 $&cross1 $&cross2 $&mean_first $&mean_second $&reference"',
     ]
     return lines
@@ -626,7 +629,8 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
     trim_bits = [(trim >> bit) & 1 for bit in range(5)]
     code_ic = [f"v({pin})={vdd if bit else 0}" for pin, bit in zip(CODE_PINS, code_bits(start))]
     detector_ic = [f"v({DETECTOR_NODES[node]})={value:.6f}" for node, value in detector.items()]
-    pin_ic = [f"v(lc1)={vdd / 2 + start_vpp / 4:.6f}", f"v(lc2)={vdd / 2 - start_vpp / 4:.6f}"]
+    common = detector["vref"]
+    pin_ic = [f"v(lc1)={common + start_vpp / 4:.6f}", f"v(lc2)={common - start_vpp / 4:.6f}"]
     deck = deck_head("whole circuit regulation", workdir, with_logic=True) + [
         "VDD vdd 0 {vdd}",
         "IREF vdd iref 1u",
@@ -648,10 +652,10 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
         "+ d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 cmp_hi cmp_lo lc1 lc2 escdrv_core",
         f"XTANK lc1 lc2 escdrv_tank q={q} kick={start_vpp / 2:.6f}",
         # The logic's outputs are low in the operating point, so the code
-        # lines are held at the start code there. The pins start at VDD / 2,
-        # because the common mode of the operating point, set by the driven
-        # limits alone, lies tens of mV below the oscillating one, and the
-        # drive rises for several microseconds while it settles.
+        # lines are held at the start code there. The pins start at the common
+        # mode of the calibration, because the operating point's, set by the
+        # driven limits alone, lies up to 160 mV away, and the drive and VREF
+        # follow it for tens of microseconds.
         ".ic " + " ".join(code_ic + detector_ic + pin_ic),
         ".control",
         "set num_threads=1",
