@@ -12,10 +12,11 @@ VVP      := build/rtl/escdrv_ctrl.vvp
 GDS      := build/layout/escdrv_dac_array.gds
 REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
-BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop
+BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop \
+            unsupplied dual
 
 .PHONY: all setup rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
-.PHONY: sweeps sweep-q sweep-temp plots model-lock
+.PHONY: sweeps sweep-q sweep-temp plots model-lock lost-ground
 
 all: rtl layout
 
@@ -65,11 +66,31 @@ layout-png: $(GDS)
 dac: rtl layout
 	$(SIM) dac --corner $(CORNER) --samples 0
 
-startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop: rtl layout
+startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop unsupplied dual: rtl layout
 	$(SIM) $@ --corner $(CORNER)
 
 top: rtl layout
 	$(SIM) top --corner $(CORNER)
+
+# ---------------------------------------------------------------------------
+# Lost ground, outside CI
+# ---------------------------------------------------------------------------
+# The core with its VSS open and VDD on the board supply, pins swept at tt.
+# signoff's verdict is ignored, because the run is kept as a record, failures
+# too. The target fails only if the sweeps were not written. Their tables
+# (pin voltages, pin and supply currents, VSS) are in the run folder, and
+# signoff's output is in build/lost_ground.log.
+LOST_DIR  := build/lost_ground
+LOST_RUN  := $(LOST_DIR)/spec/lost_ground/tt
+
+lost-ground: layout
+	rm -rf $(LOST_DIR) $(LOST_DIR).log
+	mkdir -p build
+	-$(SIGNOFF) sim lost_ground/escdrv_lost_ground.toml lost_ground --corner tt --out $(LOST_DIR) -j 1 \
+	  > $(LOST_DIR).log 2>&1
+	cat $(LOST_DIR).log
+	test -s $(LOST_RUN)/lost_ground_opposite.dat
+	test -s $(LOST_RUN)/lost_ground_same.dat
 
 # ---------------------------------------------------------------------------
 # Logic testbenches in Icarus
