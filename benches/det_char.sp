@@ -49,15 +49,15 @@ RT0   t0s   t0   1k
 * ---------------------------------------------------------------------------
 * Detector and window comparator
 * ---------------------------------------------------------------------------
-XPW1  vdd 0 lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell
-XPW2  vdd 0 lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell
-XR    vdd 0 en ibr lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 escdrv_rect
+XPW1  vdd 0 en lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell
+XPW2  vdd 0 en lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell
+XR    vdd 0 en ibr lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 vmid escdrv_rect
 XW    vdd 0 en ibw vwref t0 t0 t2 t0 t4 vdet vref cmp_hi cmp_lo escdrv_wcmp
 CHI   cmp_hi 0   5f
 CLO   cmp_lo 0   5f
 
 * Start the filters near their 1.2 Vpp state to shorten the settling.
-.ic v(vdet)={vdd/2+0.1905} v(xr.f1)={vdd/2+0.1905}
+.ic v(vdet)={vdd/2+0.1905} v(xr.f1)={vdd/2+0.1905} v(vref)={vdd/2} v(xr.f2)={vdd/2}
 
 .control
 set num_threads=1

@@ -12,6 +12,9 @@
 .include ../circuits/escdrv_wcmp.sp
 .include ../circuits/escdrv_core.sp
 .param vdd=1.8
+* Differential Vpp on the dead pins; signoff sets 1.2 and 4
+.param vpp=1.2
+.csparam vpp_target={vpp}
 
 * ---------------------------------------------------------------------------
 * Unsupplied core
@@ -85,6 +88,7 @@ RDA2     da2    a2     20k
 
 * An unsupplied core makes Newton fail from its junction guesses, so each
 * operating point goes straight to gmin stepping.
+.nodeset v(xcore.pon1)=0 v(xcore.pon2)=0 v(xcore.ponb1)=0 v(xcore.ponb2)=0 v(xcore.nwh1)=0 v(xcore.nwh2)=0 v(xcore.pwl1)=0 v(xcore.pwl2)=0
 .option noopiter
 
 .control
@@ -121,8 +125,7 @@ let main_cycles = 9
 let half = 2 * per
 let resolution = 1e-3
 
-let worst_1v2 = 1e30
-let worst_4vpp = 1e30
+let worst = 1e30
 let vmin_all = 1e30
 let ycore = 0
 let target = 0
@@ -131,32 +134,23 @@ let load = 0
 let low = 0
 
 * ---------------------------------------------------------------------------
-* Runs: 1.2 and 4 Vpp on the dead pins, VDD open and at 0 V
+* Runs: VDD open and at 0 V, the dead pins at vpp
 * ---------------------------------------------------------------------------
 * Each run first starts from the steady state of the tanks alone (probe) and
 * reads the core's admittance at the drive frequency from the last cycle. The
 * main run starts again with that admittance in the dead tank, and its last
 * four whole cycles are measured.
-foreach run 1 2 3 4
+foreach run 1 2
   foreach pass 1 2
     * ngspice leaves the coupled coils charged in the next operating point
     * unless the circuit is reset, so every transient starts from a reset.
     reset
+    let target = $&vpp_target
     if $run = 1
-      set name = open_1v2
-      let target = 1.2
+      set name = open
     end
     if $run = 2
-      set name = zero_1v2
-      alter RSUP = 1k
-      alter CSUP = 0
-    end
-    if $run = 3
-      set name = open_4vpp
-      let target = 4.0
-    end
-    if $run = 4
-      set name = zero_4vpp
+      set name = zero
       alter RSUP = 1k
       alter CSUP = 0
     end
@@ -259,22 +253,15 @@ foreach run 1 2 3 4
     destroy all
   end
 
-  if target < 2
-    if load < worst_1v2
-      let worst_1v2 = load
-    end
-  else
-    if load < worst_4vpp
-      let worst_4vpp = load
-    end
+  if load < worst
+    let worst = load
   end
   if low < vmin_all
     let vmin_all = low
   end
 end
 
-echo "load_mohm = $&worst_1v2"
-echo "load_4vpp_mohm = $&worst_4vpp"
+echo "load_mohm = $&worst"
 echo "vmin_v = $&vmin_all"
 .endc
 .end

@@ -45,7 +45,7 @@ RINP      inp_s     inp       1k
 VOB       out_b     0         {vdd/2}
 VOUT      out       out_b     dc 0 ac 0 sin(0 0 4meg 0 0 180)
 
-XPW       vdd 0 out nwh pwl pon ponb escdrv_pinwell
+XPW       vdd 0 en out nwh pwl pon ponb escdrv_pinwell
 X1        vdd 0 en inp mid out itail e0 e1 e2 e3 nwh pwl pon ponb escdrv_gmdrv
 
 .save v(vdd) v(inp) v(itail) i(vout) i(vit) i(vd) i(vdd)

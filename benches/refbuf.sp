@@ -64,12 +64,12 @@ RF6 f6s f6 1k
 * ---------------------------------------------------------------------------
 XBIAS vdd 0 iref ib_dac ib_ref ib_rect ib_wcmp escdrv_bias
 XDAC vdd 0 en d0 d1 d2 e0 e1 e2 e3 f0 f1 f2 f3 f4 f5 f6 ib_dac ita itb escdrv_dac
-XPW1 vdd 0 lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell
-XPW2 vdd 0 lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell
+XPW1 vdd 0 en lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell
+XPW2 vdd 0 en lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell
 XGMA vdd 0 en lc1 vmid lc2 ita e0 e1 e2 e3 nwh2 pwl2 pon2 ponb2 escdrv_gmdrv
 XGMB vdd 0 en lc2 vmid lc1 itb e0 e1 e2 e3 nwh1 pwl1 pon1 ponb1 escdrv_gmdrv
 XREF vdd 0 ib_ref vmid vfb escdrv_refbuf
-XRECT vdd 0 en ib_rect lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 escdrv_rect
+XRECT vdd 0 en ib_rect lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 vmid escdrv_rect
 XWCMP vdd 0 en ib_wcmp wref t0 t1 t2 t3 t4 vdet vref cmp_hi cmp_lo escdrv_wcmp
 CwLC1 lc1 0 300f
 CwLC2 lc2 0 300f

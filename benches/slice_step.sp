@@ -40,7 +40,7 @@ RINP      inp_s     inp       1k
 * driven pin held at VMID
 VOUT      out       0         {vdd/2}
 
-XPW       vdd 0 out nwh pwl pon ponb escdrv_pinwell
+XPW       vdd 0 en out nwh pwl pon ponb escdrv_pinwell
 X1        vdd 0 en inp mid out itail e0 e1 e2 e3 nwh pwl pon ponb escdrv_gmdrv
 
 .save v(vdd) i(vout) i(vit)

@@ -136,8 +136,8 @@ XMU3     a3     enb    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  
 * and no mirror junction sees the pin. Both have a regular threshold, because
 * a low-threshold switch conducts while its gate is still a few hundred mV off
 * the pin.
-XMSP     OUT    PONB   xp     NWH  sky130_fd_pr__pfet_01v8      w=200   l=0.15  ad=58.0 as=58.0 pd=400.58 ps=400.58      $ about 100 ohm with the pin at 1.14 V, slow corner
-XMSN     OUT    PON    xn     PWL  sky130_fd_pr__nfet_01v8      w=30    l=0.15  ad=8.7 as=8.7 pd=60.58 ps=60.58      $ about 60 ohm, isolated p-well
+XMSP     OUT    PONB   xp     NWH  sky130_fd_pr__pfet_01v8      w=320   l=0.25  ad=92.8 as=92.8 pd=640.58 ps=640.58      $ about 100 ohm with the pin at 1.14 V, slow corner
+XMSN     OUT    PON    xn     PWL  sky130_fd_pr__nfet_01v8      w=40    l=0.25  ad=11.6 as=11.6 pd=80.58 ps=80.58      $ about 60 ohm, isolated p-well
 XDPW     PWL    NWH    sky130_fd_pr__model__parasitic__diode_pw2dn  area=80e-12 perim=36e-6  $ p-well of XMSN, 8 um by 10 um
 XDSUB    VSS    NWH    sky130_fd_pr__model__parasitic__diode_ps2dn  area=180e-12 perim=54e-6  $ deep n-well 12 um by 15 um
 CwPW     PWL    NWH    35f                                                                    $ estimated, 0.4 fF/um2

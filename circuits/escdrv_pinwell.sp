@@ -2,21 +2,23 @@
 * escdrv_pinwell.sp : well and gate control of the tank pins
 * ---------------------------------------------------------------------------
 
-.subckt escdrv_pinwell VDD VSS PIN NWH PWL PON PONB
+.subckt escdrv_pinwell VDD VSS EN PIN NWH PWL PON PONB
 
 * ---------------------------------------------------------------------------
-* Supply detect
+* Pin enable
 * ---------------------------------------------------------------------------
-* PON sits at VDD while the chip is supplied and falls to PWL without supply.
-* PONB is its complement between VSS and NWH. Neither draws static current.
-XMPON    PON    VSS    VDD    VDD  sky130_fd_pr__pfet_01v8      w=2    l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58            $ on once VDD clears one PMOS threshold, L 0.5 for little leakage
-XMPOFF   PON    PONB   PWL    PWL  sky130_fd_pr__nfet_01v8      w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ a twentieth of XMPON, which wins while VDD rises
+* PON sits at VDD while the chip is supplied and enabled, and at PWL
+* otherwise. PONB is its complement between VSS and NWH. Neither draws static
+* current. PON follows EN rather than VDD alone, because a pin above an open
+* VDD leaks it up to 0.9 V at fast, where no threshold separates it from
+* 1.62 V at slow, and EN of an unsupplied chip is low.
+XMEI     ENB    EN     VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42            $ minimum logic
+XMEP     ENB    EN     VDD    VDD  sky130_fd_pr__pfet_01v8      w=0.84 l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26            $ minimum logic
+XMPON    PON    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8      w=4    l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58            $ L 0.5 for little leakage
+XMPOFF   PON    PONB   PWL    PWL  sky130_fd_pr__nfet_01v8      w=0.42 l=1     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ a twentieth of XMPON, which wins when EN rises, and holds PON near PWL without supply
+XMPDIS   PON    ENB    PWL    PWL  sky130_fd_pr__nfet_01v8      w=0.42 l=1     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ clears the latch while EN is low
 XMBON    PONB   PON    VSS    VSS  sky130_fd_pr__nfet_01v8      w=2    l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58            $ holds PONB at VSS against pin coupling, L 0.5 for little leakage
-XMBOFF   PONB   PON    NWH    NWH  sky130_fd_pr__pfet_01v8      w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42            $ a twentieth of XMBON, which wins while VDD rises
-XCPON    PON    VSS                sky130_fd_pr__cap_mim_m3_1     w=10   l=10   $ 0.2 pF against pin coupling
-XCPONB   PONB   VSS                sky130_fd_pr__cap_mim_m3_1     w=10   l=10   $ as XCPON
-XCNWH    NWH    VDD                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ 0.45 pF, holds NWH while PIN is near VDD
-XCPWL    PWL    VSS                sky130_fd_pr__cap_mim_m3_1     w=15   l=15   $ as XCNWH, while PIN is near VSS
+XMBOFF   PONB   PON    NWH    NWH  sky130_fd_pr__pfet_01v8      w=1    l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58            $ a sixth of XMBON, which wins when EN rises, and within tens of mV of NWH without supply
 
 * ---------------------------------------------------------------------------
 * High well, VDD when supplied and PIN above it without supply

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 
 .subckt escdrv_rect VDD VSS EN IBIAS LC1 LC2 VDET VREF
-+ NWH1 PWL1 PON1 PONB1 NWH2 PWL2 PON2 PONB2
++ NWH1 PWL1 PON1 PONB1 NWH2 PWL2 PON2 PONB2 VMID
 
 * EN is not used. The detector runs whenever the supply is up, so VDET has
 * settled by the time the amplitude loop is enabled.
@@ -52,13 +52,11 @@ XMH2N GP2   SELB  PONB2 VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.1
 * ---------------------------------------------------------------------------
 * Switch p-well bias
 * ---------------------------------------------------------------------------
-* The switch NMOS sit in a p-well of their own (BN), held at VDD/2 while
-* powered. With the p-well on VSS the regular-Vt switches leave a dead band
+* The switch NMOS sit in a p-well of their own (BN), held at VMID while
+* enabled. With the p-well on VSS the regular-Vt switches leave a dead band
 * around VMID at ss, 1.62 V and -40 C, and the detector reads 10 % high.
 * Without supply both ties are off and BN floats below the lower pin.
-XMW1  BNB   BNB   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two equal diodes in their own wells halve VDD; 5 nA at tt, 50 nA at fast
-XMW2  VSS   VSS   BNB   BNB  sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMW1
-XMT1  BNB   PON1  BNT   BN   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once PON1 falls, carries only well leakage
+XMT1  VMID  PON1  BNT   BN   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once PON1 falls, carries only well leakage
 XMT2  BNT   PON2  BN    BN   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once PON2 falls
 XCBN  BN    VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF holds BN within 15 mV against the swing on RX
 

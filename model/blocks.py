@@ -53,9 +53,9 @@ def rectifier_lines():
         "RWCMP vdd ib_wcmp 1Meg",
         "VEN en 0 {vdd}",
         "XREF vdd 0 ib_ref vmid vmid escdrv_refbuf",
-        "XPW1 vdd 0 lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell",
-        "XPW2 vdd 0 lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell",
-        "XRECT vdd 0 en ib_rect lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 escdrv_rect",
+        "XPW1 vdd 0 en lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell",
+        "XPW2 vdd 0 en lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell",
+        "XRECT vdd 0 en ib_rect lc1 lc2 vdet vref nwh1 pwl1 pon1 ponb1 nwh2 pwl2 pon2 ponb2 vmid escdrv_rect",
     ]
 
 
@@ -116,8 +116,8 @@ def driver_lines():
         "ELC2 lc2_src vmid x 0 -1",
         "VI1 lc1_src lc1 0",
         "VI2 lc2_src lc2 0",
-        "XPW1 vdd 0 lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell",
-        "XPW2 vdd 0 lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell",
+        "XPW1 vdd 0 en lc1 nwh1 pwl1 pon1 ponb1 escdrv_pinwell",
+        "XPW2 vdd 0 en lc2 nwh2 pwl2 pon2 ponb2 escdrv_pinwell",
         "XGMA vdd 0 en lc1 vmid lc2 ita e0 e1 e2 e3 nwh2 pwl2 pon2 ponb2 escdrv_gmdrv",
         "XGMB vdd 0 en lc2 vmid lc1 itb e0 e1 e2 e3 nwh1 pwl1 pon1 ponb1 escdrv_gmdrv",
     ]

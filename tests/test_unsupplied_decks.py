@@ -113,29 +113,35 @@ def test_dual_known_load(tmp_path):
     code, figures, log = run(tmp_path, stub_deck("dual.sp", dual_core("RX LC1 LC2 2Meg")))
     assert code == 0, log
     # 2 Mohm beside 2 Gohm; the reading may lie low by the resolution
-    for name in ("open_1v2", "zero_1v2", "open_4vpp", "zero_4vpp"):
+    for name in ("open", "zero"):
         assert figures[f"load_mohm_{name}"] == pytest.approx(1.97, rel=0.02)
         assert figures[f"load_resolved_{name}"] == 1
         assert abs(figures[f"settle_pct_{name}"]) < 1
-    assert figures["vpp_open_1v2"] == pytest.approx(1.2, rel=0.01)
-    assert figures["vpp_zero_4vpp"] == pytest.approx(4.0, rel=0.01)
+    assert figures["vpp_open"] == pytest.approx(1.2, rel=0.01)
     # pins swing about VSS, a quarter of the differential peak-to-peak each way
-    assert figures["vmin_v_open_1v2"] == pytest.approx(-0.3, rel=0.02)
+    assert figures["vmin_v_open"] == pytest.approx(-0.3, rel=0.02)
+    assert figures["load_mohm"] == pytest.approx(1.97, rel=0.02)
+
+
+def test_dual_known_load_at_4vpp(tmp_path):
+    deck = stub_deck("dual.sp", dual_core("RX LC1 LC2 2Meg"), [(".param vpp=1.2", ".param vpp=4")])
+    code, figures, log = run(tmp_path, deck)
+    assert code == 0, log
+    assert figures["vpp_zero"] == pytest.approx(4.0, rel=0.01)
     assert figures["vmin_v"] == pytest.approx(-1.0, rel=0.02)
     assert figures["load_mohm"] == pytest.approx(1.97, rel=0.02)
-    assert figures["load_4vpp_mohm"] == pytest.approx(1.97, rel=0.02)
 
 
 def test_dual_lossless_core_gives_a_bound(tmp_path):
     code, figures, log = run(tmp_path, stub_deck("dual.sp", dual_core()))
     assert code == 0, log
-    assert figures["load_resolved_open_1v2"] == 0
+    assert figures["load_resolved_open"] == 0
     assert figures["load_mohm"] > 50
 
 
 @pytest.mark.parametrize("factor, worst, name", [
-    ("(1 + v(VDD))", 1.048, "open_1v2"),
-    ("(2 - v(VDD))", 1.0, "zero_1v2"),
+    ("(1 + v(VDD))", 1.048, "open"),
+    ("(2 - v(VDD))", 1.0, "zero"),
 ])
 def test_dual_worst_supply_case_in_either_order(tmp_path, factor, worst, name):
     core = dual_core(f"BX LC1 LC2 I = (v(LC1) - v(LC2)) / 2Meg * {factor}", vdd_path=VDD_PUMP)
