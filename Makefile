@@ -13,7 +13,7 @@ GDS      := build/layout/escdrv_dac_array.gds
 REDUCED  := build/layout/escdrv_dac_array.reduced.spice
 
 BENCHES  := dac startup refbuf cmloop top gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop \
-            unsupplied dual
+            unsupplied dual slice_step
 
 .PHONY: all setup rtl layout array-netlist layout-png crossed flow test pytest array-check logic signoff demo clean $(BENCHES)
 .PHONY: sweeps sweep-q sweep-temp plots model-lock lost-ground
@@ -66,7 +66,7 @@ layout-png: $(GDS)
 dac: rtl layout
 	$(SIM) dac --corner $(CORNER) --samples 0
 
-startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop unsupplied dual: rtl layout
+startup refbuf cmloop gmdrv_char det_char wcmp_loop wcmp_window window_drift dacref_loop unsupplied dual slice_step: rtl layout
 	$(SIM) $@ --corner $(CORNER)
 
 top: rtl layout

@@ -76,6 +76,11 @@ CB1      b1     0      316p
 CB2      b2     0      316p
 CPB1     b1     0      5p
 CPB2     b2     0      5p
+* Board leakage of the dead tank, 1 Gohm a pin. It gives the pins' common
+* mode a dc path, and it sits outside the pin probes, so it is not in the
+* load.
+RLB1     b1     0      1G
+RLB2     b2     0      1G
 
 KAB      LA     LB     0.5
 
@@ -87,12 +92,19 @@ RDA1     da1    a1     20k
 RDA2     da2    a2     20k
 
 * An unsupplied core makes Newton fail from its junction guesses, so each
-* operating point goes straight to gmin stepping.
+* operating point goes straight to gmin stepping, from the pins near their
+* start values (the kick leaves about vpp / 2 across them).
+.nodeset v(b1)={vpp/4} v(b2)={-vpp/4}
 .nodeset v(xcore.pon1)=0 v(xcore.pon2)=0 v(xcore.ponb1)=0 v(xcore.ponb2)=0 v(xcore.nwh1)=0 v(xcore.nwh2)=0 v(xcore.pwl1)=0 v(xcore.pwl2)=0
 .option noopiter
 
 .control
 set num_threads=1
+* Where gmin and source stepping fail (4 Vpp at some corners), ngspice finds
+* the operating point by a transient. Its default 10 us leaves 2 % of the
+* coupled tanks' ringing (envelope time constant 2.4 us) across the coils,
+* which the start check below refuses; 100 us leaves none.
+optran 0 1 1 100n 40u 30u
 
 * ---------------------------------------------------------------------------
 * Linear coupled tanks at the lower normal mode

@@ -27,8 +27,11 @@ CVSS     vss    0      1n
 * ---------------------------------------------------------------------------
 * The parts that drive the inputs sit on the board ground: EN and the code
 * low through 1 kohm, IREF and VWREF on, TRIM 16.
-IREF     vdd    iref   1u
-RREF     vdd    iref   100Meg
+* IREF comes from a PMOS mirror on VDD, as on the chip, so it cannot push
+* the reference pin above VDD the way an ideal source would.
+IREFB    irefb  0      1u
+XMRD     irefb  irefb  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=2
+XMRO     iref   irefb  vdd    vdd    sky130_fd_pr__pfet_01v8 w=2 l=2
 REN      0      en     1k
 VWREF    wref_src 0    0.3
 RWREF    wref_src wref 10k

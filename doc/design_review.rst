@@ -244,10 +244,11 @@ named bench at the named corner.
 The landed circuit was simulated again at review, with the crossed corners run for the
 startup and top benches and an unsupplied core swept at DC, and the revised plan added a
 fourth corner, hot (ss, 1.62 V, 125 C, high passives), and the dual-coil mode. The table below
-gives each finding with the fix as built and the run that covers it. R18, R23, R25, R26, R28
-and R29 belong to the output stage and the dual-coil mode, which are not built yet; they are
-listed in ``signoff/pending``. Figures are from the schematic with the DAC array extracted,
-from the CI run named in the README (section 3) unless the entry names another run.
+gives each finding with the fix as built and the run that covers it. R18, R23 and R25 to R28
+belong to the new output stage and the dual-coil mode, which are built; R29 belongs to the
+model's coupled tank, which is not built yet. Figures are from the schematic with the DAC
+array extracted, from the CI run named in the README (section 3) unless the entry names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -279,8 +280,13 @@ from the CI run named in the README (section 3) unless the entry names another r
      - serious
      - At 1.62 V the cascoded output mirrors leave saturation at full current, so Q 5
        locks at codes 125 to 127 with a compressed top step.
-     - Not built yet: the output stage of the dual-coil mode.
-     - pending: q5_lock_code. Top bench at Q 5 today: codes 122 at tt and fast, 125 at slow and 126 at hot.
+     - One PMOS and one NMOS output mirror for each driver, fed by all nine slices, with
+       the pin switches outside the cascodes and a replica of the PMOS switch on the
+       diode side (failure notes 59 to 61 and 65).
+     - q5_lock_code (top at Q 5): codes 121, 122, 123 and 120 at tt, slow, hot and fast,
+       against 122, 125, 126 and 122 before; hot misses by one code and stands in
+       ``signoff/pending`` (failure note 70). driver_range (gmdrv_char): 2.0, 1.8, 4.5
+       and 2.6 %, hot pending (failure note 60).
    * - R19
      - serious
      - The top bench at hot and Q 100 found no start code within its four calibration
@@ -312,9 +318,16 @@ from the CI run named in the README (section 3) unless the entry names another r
      - serious
      - Unsupplied, the core clamps a coupled tank: 3.6 uA at +-0.3 V and 0.39 mA at
        +-0.5 V on the pins, with VDD open.
-     - Not built yet: the dual-coil mode.
-     - pending: unsupplied_pin_low_ua, unsupplied_pin_ua, unsupplied_load_mohm,
-       off_load_mohm and the isolated-bulk fault.
+     - Every device with a terminal on a pin is a regular-threshold switch in a well of
+       that pin's ``escdrv_pinwell``: the n-well follows the higher of VDD and the pin, the
+       isolated p-well the lower of VSS and the pin, and the switch gates PON and PONB
+       follow EN, so with EN low or without supply they sit at their wells and the
+       switches are open (failure notes 56, 57, 62, 63, 65 and 66).
+     - unsupplied (dc sweeps, VDD open and at 0 V): unsupplied_pin_low_ua and
+       unsupplied_pin_ua, off_load_mohm with EN low; dual (Q 20 tank coupled with
+       k = 0.5 to a driven coil): unsupplied_load_mohm at 1.2 Vpp, and 4 Vpp printed;
+       the isolated bulk tied to VSS is a planted fault that fails unsupplied_pin_ua. All
+       four corners, figures in the README (section 3).
    * - R24
      - serious
      - A fourth corner brings one whole signoff run to about 160 CPU minutes.
@@ -325,30 +338,44 @@ from the CI run named in the README (section 3) unless the entry names another r
      - fatal
      - Ties closed only for a pin below -Vt leave the regulated swing on dead pins
        unprotected.
-     - Not built yet: the dual-coil mode.
-     - pending: unsupplied_pin_low_ua.
+     - Not built as planned: ties gated from the other pin also close with both pins
+       high, where they forward-biased the p-well's junctions to VSS (0.9 uA at fast,
+       failure note 58). Each pin has its own wells, tied to the pin and the rail by
+       devices gated from the pin itself, and within a threshold of the rails the wells
+       follow the pin through its own junctions.
+     - unsupplied_pin_low_ua, pins opposite and at the same voltage, VDD open and at
+       0 V: at most 0.30 uA at tt and 0.36 uA at fast.
    * - R26
      - serious
      - Tying the output cascodes' shared gate to a pin pulls the bias diode's drain
        junction below VSS.
-     - Not built yet: the dual-coil mode.
-     - pending: unsupplied_pin_ua.
+     - No bias node reaches a pin: the output cascodes sit inside the mirrors, and the
+       pin switches' gates are PON and PONB of each pin's own ``escdrv_pinwell``.
+     - unsupplied_pin_ua within +-1.0 V: at most 1.21 uA (fast); the planted fault with
+       the output NMOS body on VSS fails it.
    * - R27
      - serious
      - Four corners and the dual-coil benches would bring a whole run to about 186 CPU
        minutes.
      - The amplitude rows run at tt, slow and fast only (the lock), and the top run is
-       shorter; the dual bench is not built yet.
-     - README run-time table: 131 CPU minutes of bench runs at four corners, faults included, and 162.9 minutes by the count of the CI run at commit 235039b.
+       shorter. The dual bench runs one amplitude a run and holds both supply cases in it;
+       the driver's slice rows run on one driver bench (slice_step, 2.5 s a sample).
+     - README run-time table (section 7), redone with the new benches.
    * - R28
      - serious
      - An output mirror in each slice moves the limit at a slice switch by about 1.3 %
        sigma.
-     - Not built yet: the shared output mirrors of the new output stage.
-     - pending: slice_step.
+     - One output mirror for each polarity, fed by all nine slices, with each slice
+       switched in its common source (failure note 60).
+     - slice_step, 30 samples at four corners: see the README (section 3); the lag near
+       the Q 100 lock code (driver_lag) is 12.6 to 16.2 deg and stands in
+       ``signoff/pending`` (failure note 60).
    * - R29
      - serious
      - With a dead partner on a coupled coil the live driver also supplies the dead tank's
        loss and runs out of current at low Q.
-     - Not built yet: the coupled tank in the model and the dual bench.
-     - pending: the model's dual-coil table.
+     - Not built yet: the coupled tank in the model. The dual bench sets 1.2 Vpp on the
+       dead pins with a driven partner and measures the dead core's load; the live loop
+       with a dead partner is not simulated.
+     - Not built yet: the model's dual-coil table, which is not a row of the
+       specification and has no pending row.

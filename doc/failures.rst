@@ -637,7 +637,8 @@ VMID +- 0.33 V at full scale (range, %) went as follows:
   copy ran at a drain voltage twice the diode's.
 - Narrow diode-side cascodes (70 um), which sit in triode near lock and load the diode node
   with their channel, and a replica of the pin switch on the diode side: lag 11.8 / 15.9 / 9.7
-  / 15.6 and range 2.7 / 5.6 / 1.7 / 2.7. This one is built.
+  / 15.6 and range 2.7 / 5.6 / 1.7 / 2.7. This one is built; with the 0.25 um pin switches of
+  note 65 it gives lag 12.6 / 16.2 / 10.06 / 15.6 and range 2.0 / 4.5 / 1.8 / 2.6.
 
 At hot the PMOS mirror needs 0.41 V of overdrive at full scale, and the pin at VMID + 0.33 V
 leaves 0.48 V for mirror, cascode and switch, so the mirror works in triode there. A mirror
@@ -686,3 +687,81 @@ p-well to VSS likewise. The pin-well block alone draws at most 37 nA a pin at ff
   199.4 mV and a settled reading of 205.9 mV. A falling start now comes one code higher and
   the logic leaves reset one update period later. The measurement's update grid also reached
   back before the first update; it now starts at the first update when the bench knows it.
+
+65 Pin switches leaking into an open VDD
+========================================
+
+At ff and 125 C the PMOS pin switch at L 0.15 leaked 2.5 uA with its gate at the well and
+0.75 V across it, and with VDD open that leakage lifted VDD to 0.94 V, where the supply
+detect read the chip as supplied and closed the switches. The pin then drew 16 uA. The
+switches are now 320 um x 0.25 um (PMOS) and 40 um x 0.25 um (NMOS), which leaves VDD at
+22 mV, and PON follows EN, because no threshold separates an open VDD at 0.9 V at fast from
+1.62 V at slow. A device gated by EN clears the PON latch while EN is low. With the pins
+released whenever EN is low, the powered resistance across the pins went from 0.77 to
+1.6 Mohm (off_load_mohm).
+
+66 Held capacitors on the pin wells
+===================================
+
+MIM capacitors of 0.45 pF from NWH to VDD and PWL to VSS, and of 0.2 pF on PON and PONB,
+were charged through the weak well ties on each swing of a dead pin and lost that charge
+between swings. At ff and 125 C the dead core loaded a coupled tank with 0.62 Mohm at
+1.2 Vpp (dual bench). Without them it reads 1.29 Mohm there, and the switch gates still
+hold within about 20 mV of their rail while the chip runs.
+
+67 Rectifier midpoint and p-well
+================================
+
+- The midpoint pair at 2 Mohm a side put 1 Mohm in series with the reference filter, so VREF
+  lagged VDET, the detector's response peaked by 20 % at 16 kHz, and the model's two-pole fit
+  failed at every corner. The pair is back at 1 Mohm a side.
+- With the pins released while EN is low, the switch p-well's divider of 5 nA took hundreds
+  of microseconds to recover. The p-well is tied to VMID through the same two switches.
+
+68 Driver enable on the EN pin
+==============================
+
+The driver's buffered enable was a node named ``en`` beside the port ``EN``. ngspice names
+are not case-sensitive, so the buffer drove the EN pin and, with the first inverter, made a
+latch on it. With VSS open the core's 59 uA left through EN. The node is now ``ena``, and a
+scan of every subcircuit found no other such pair.
+
+69 Dual bench operating point
+=============================
+
+With the dead pins released, the first operating point of a run at 4 Vpp failed to converge,
+and the transient that ngspice substituted started with 30 mV across the coupled coils, which
+the bench rightly refused. The wells and switch gates now get a nodeset at 0 V, and each run of
+the bench holds one amplitude, so a failure at 4 Vpp voids only the reported figure.
+
+70 Q 5 at hot holds code 123
+============================
+
+The whole circuit at Q 5 comes down from code 125 at hot and holds code 123 at 1.248 Vpp
+(+3.97 %), where q5_lock_code allows 122. Code 122 gives 1.211 Vpp there, so a loop that
+climbs holds 122; one that comes down holds the first code inside the window, and code 123
+lies 0.5 % below the window's top. The limit at full scale sources 1.05 and sinks 0.96 times
+B ITAIL at hot with the pins at VMID, and the source falls 4.5 % with the pin at VMID +
+0.33 V, where the output cascode runs in triode. Three changes were tried on the driver
+alone (gmdrv_char at four corners, range at hot):
+
+- A replica of the pin switch at its own length (160 um x 0.25 um): range 4.6 %, and the lag
+  at hot rose from 16.2 to 18.5 deg, because the replica loads the mirror node.
+- The same replica with the output cascode at the diode side's width ratio: range 5.3 %.
+- The cascode bias device three times wider, and half as wide: range 5.8 and 4.9 %.
+
+None was kept. q5_lock_code, driver_range and driver_lag stay pending.
+
+71 Dual bench at 4 Vpp
+======================
+
+With the dead pins 2 V apart at the operating point, gmin and source stepping failed at
+slow, and then at fast once a board leakage was added. ngspice then finds the operating
+point by a transient, whose default 10 us leaves 2 % of the coupled tanks' ringing across
+the coils, and the bench refused that start (40 mV against its 1 mV). The bench now has a
+board leakage of 1 Gohm a pin outside the pin probes, and its operating-point transient
+ramps the sources over 30 us of 40 us. Without the leakage, the lower dead pin at fast and
+4 Vpp reached only -0.13 V, so the dead tank's common mode sat near +0.87 V, and the load read
+0.65 Mohm; with it the pins swing about ground, down to -1.0 V, and the load reads 1.04 Mohm.
+The 4 Vpp figure therefore depends on where the dead tank's common mode sits, which the
+microseconds of a run do not settle. The 1.2 Vpp figure moved by at most 0.02 Mohm.

@@ -21,6 +21,7 @@ and "An Inductive Position Sensor ASIC" (section 3.3).
    LC1 in, LC2 out  LC2 in, LC1 out                                            synchronisers, FSM,
       |  LC1    LC2  |          [escdrv_refbuf: VDD/2 divider, Miller OTA]--VMID   segment decoder
       +---- tank ----+
+  [escdrv_pinwell x 2: wells and switch gates of LC1 and LC2, from EN]
 ```
 
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, wired together in
@@ -41,6 +42,18 @@ from its output, and an off group's cascode drain is parked at VDD, so the off N
 negative gate-source voltage and leaks nothing at 125 C. The cascode bias follows the unit
 current through a copy of four units.
 
+Each driver's nine slices drain into one PMOS and one NMOS output mirror with B = 2, so the
+limit is B ITAIL whichever slices conduct, and a slice is switched in its common source. The
+only devices with a source or drain on LC1 or LC2 are regular-threshold switches: the output
+PMOS switch in an n-well that follows the higher of VDD and the pin, the output NMOS switch in
+an isolated p-well on deep n-well that follows the lower of VSS and the pin, and the
+rectifier's switches in the same wells. `escdrv_pinwell`, one for each pin, makes those wells
+and the switch gates PON and PONB. While EN is high PON sits at VDD and PONB at VSS; while EN
+is low, or without supply, the gates sit at their own wells and every switch is open, so an
+unsupplied escdrv does not load a coupled tank ("LC Oscillator Driver for Safety Critical
+Applications", section 8). The input pairs keep their gates on the pins, which carries no dc
+current.
+
 The array's gate line VGP is driven by a reference amplifier in `escdrv_dac`. It holds the
 drain of the reference cascode and the drains of the prescaler units at the prescaler's own
 gate voltage, so the reference units sit at the output units' drain voltage at every D and
@@ -58,7 +71,12 @@ drivers. With 158 pF across the coil instead, that loop has 10 deg of phase marg
 is unstable at slow (stretch row cmloop_floating_pm). The benches add 5 pF a pin for pad,
 ESD and board.
 
-
+With EN low the pins are released: the drivers' and the rectifier's switches open, and the
+pins see about 1.6 Mohm and 1 pF of the IP. The same holds without supply, with VDD open or
+held at 0 V, for pins between -1.0 and +1.0 V, which is what a dead escdrv sees in a redundant
+system where a live escdrv drives a coupled coil. With the ground open instead (VSS open,
+VDD supplied) the core floats up to VDD and the pins draw the same 1 uA at +-1 V, once at tt
+(`make lost-ground`, recorded in doc/lost_ground.rst); it has no limit and no sign-off row.
 
 ## 3 Results
 
