@@ -170,9 +170,19 @@ def test_dual_active_load_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # lost_ground.sp
 # ---------------------------------------------------------------------------
+# The bench feeds IREF from a PMOS mirror of the kit; without the kit a level-1
+# device stands in for it.
+PFET_STAND_IN = """.param vdd=1.8
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1
+M1 d g s b pstand w={w*1e-6} l={l*1e-6}
+.model pstand pmos level=1 vto=-0.5 kp=50u
+.ends"""
+
+
 def test_lost_ground_known_resistors(tmp_path):
     core = ["R1 LC1 VDD 1Meg", "R2 LC2 VDD 2Meg", "RS VDD VSS 10Meg", "RI IREF VDD 100k"]
-    code, figures, log = run(tmp_path, stub_deck("lost_ground.sp", core))
+    deck = stub_deck("lost_ground.sp", core, [(".param vdd=1.8", PFET_STAND_IN)])
+    code, figures, log = run(tmp_path, deck)
     assert code == 0, log
     # LC1 at -1.0 V from 1.8 V through 1 Mohm; VSS halfway between VDD and ground
     assert figures["pin_ua"] == pytest.approx(2.8, rel=1e-3)
