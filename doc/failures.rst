@@ -765,3 +765,19 @@ ramps the sources over 30 us of 40 us. Without the leakage, the lower dead pin a
 0.65 Mohm; with it the pins swing about ground, down to -1.0 V, and the load reads 1.04 Mohm.
 The 4 Vpp figure therefore depends on where the dead tank's common mode sits, which the
 microseconds of a run do not settle. The 1.2 Vpp figure moved by at most 0.02 Mohm.
+
+72 Output mirror ratio near lock
+================================
+
+The limit near the Q 100 lock code is above B ITAIL: 1.08, 1.02, 1.11 and 1.32 times at
+10 uA at tt, slow, hot and fast (gmdrv_char, limit_ratio_10u), against 1.008 with the
+mirror of each slice before. At 10 uA and fast, the diode-side mirror device runs at a
+source-drain voltage equal to its gate voltage, 0.18 V, because its narrow cascode and the
+switch replica sit in triode there, while the output cascode's fixed bias leaves the output
+mirror device at 0.62 V. In weak inversion at 125 C the drain-induced barrier lowering of
+that difference raises the output by 44 % (one op at fast, ITAIL 10 uA: 10.0 uA in the
+diode, 28.9 uA out of the two output units). The ratio is the same for every slice, so the
+steps at the slice switches hold (slice_step), and the loop model takes the driver's
+measured curve at each corner, so no row sees it; it stays outside the driver's 2 % budget
+of the limit. A cascode bias three times wider lowers it to 1.22 at fast and raises the range
+at hot to 5.8 % (note 70); it was not kept.

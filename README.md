@@ -5,8 +5,9 @@ SKY130. It holds an off-chip LC tank (10 uH, 158 pF, 4 MHz) at 1.2 Vpp different
 Q from 5 to 100. Two cross-coupled, current-limited Gm drivers make the tank's negative
 resistance, and a digital loop steps their current limit through a 7-bit piecewise-linear
 exponential current DAC, so every code above 16 moves the amplitude by 3.2 % to 6.25 % at any
-Q. The driver follows "LC Oscillator Driver for Safety Critical Applications" (sections 2 to 6)
-and "An Inductive Position Sensor ASIC" (section 3.3).
+Q. The driver follows "LC Oscillator Driver for Safety Critical Applications" (sections 2 to 6,
+and section 8 for pins that an unsupplied escdrv releases) and "An Inductive Position Sensor
+ASIC" (section 3.3).
 
 ## 1 Block diagram
 
@@ -72,7 +73,8 @@ is unstable at slow (stretch row cmloop_floating_pm). The benches add 5 pF a pin
 ESD and board.
 
 With EN low the pins are released: the drivers' and the rectifier's switches open, and the
-pins see about 1.6 Mohm and 1 pF of the IP. The same holds without supply, with VDD open or
+pins see 1.45 Mohm across them and 0.66 pF each of the IP at tt (unsupplied bench); the
+rectifier's midpoint pair, 1 Mohm a side, puts 2 Mohm of that across the pins. The same holds without supply, with VDD open or
 held at 0 V, for pins between -1.0 and +1.0 V, which is what a dead escdrv sees in a redundant
 system where a live escdrv drives a coupled coil. With the ground open instead (VSS open,
 VDD supplied) the core floats up to VDD and the pins draw the same 1 uA at +-1 V, once at tt
@@ -205,8 +207,10 @@ start-up and supply current plots in doc/ from those runs and the sweep runs. Bo
 CI, and the sweeps take about an hour of CPU time.
 
 `make dac`, `make startup`, `make refbuf`, `make cmloop`, `make top`, `make gmdrv_char`,
-`make det_char`, `make wcmp_loop`, `make wcmp_window` and `make window_drift` run one bench at one corner
-(`CORNER=tt` by default). `make layout` draws the array into build/layout and writes its
+`make slice_step`, `make det_char`, `make wcmp_loop`, `make wcmp_window`, `make window_drift`,
+`make dacref_loop`, `make unsupplied` and `make dual` run one bench at one corner (`CORNER=tt`
+by default). `make lost-ground` runs the core with its ground open once at tt
+(doc/lost_ground.rst); it stays outside CI. `make layout` draws the array into build/layout and writes its
 merged extraction there (`make array-netlist` alone does the latter), and `make crossed`
 runs the block benches and the startup and top benches at the crossed corners. `make logic` runs the logic's self-checking
 testbench and reset test in Icarus, the same command as the bench logic of signoff, and
