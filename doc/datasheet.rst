@@ -43,9 +43,10 @@ The tank is the classical configuration of "LC Oscillator Driver for Safety Crit
 Applications", section 2. The coil (10 uH and its series resistance Rs = 251.6 / Q ohm)
 sits between LC1 and LC2, and one 316 pF capacitor goes from each pin to VSS, so the two in
 series tune the coil to 4.0 MHz. The two capacitors to VSS are required: they close the tank's
-common-mode loop through both drivers. With 158 pF across the coil instead, that loop has
-10 deg of phase margin at tt and is unstable at slow. All characteristics below include 5 pF
-from each pin to VSS for pad, ESD and board.
+common-mode loop through both drivers. With 158 pF across the coil instead, that loop has 45
+to 54 deg of phase margin (section 7.4), but nothing else was run on that configuration, and
+it is not supported. All characteristics below include 5 pF from each pin to VSS for pad, ESD
+and board.
 
 4 Pins
 ======
@@ -86,7 +87,8 @@ CMP_LO, D, E and F connect the core to the logic inside the IP.
      - window reference voltage, 0.3 V
    * - LC1, LC2
      - analog in/out
-     - tank pins; each is one driver's input and the other driver's output
+     - tank pins; each is one driver's input and the other driver's output. Released with
+       EN low and without supply, for pins between -1.0 and +1.0 V (section 7.6)
    * - CODE<6:0>
      - digital out
      - present DAC code, for test and monitoring
@@ -223,10 +225,10 @@ table below gives.
 7 Electrical characteristics
 ============================
 
-Every figure below comes from the CI run of commit 235039b on 20 December 2026 (``.ci/run``
+Every figure below comes from the CI run of commit 6b8d583 on 21 December 2026 (``.ci/run``
 on a clean clone with an empty HOME, ``signoff run`` of both configurations) unless its row
-names another run. The CI run at commit d2759aa gave the same figures, and the plots come
-from it. The tag gives its source: model (the Python loop model in ``model/``, with
+names another run. The plots come from the CI run at commit d2759aa, before the new output stage,
+and a caption says so. The tag gives its source: model (the Python loop model in ``model/``, with
 its parameters from block simulations at the same corner), schematic (every block as its
 schematic with estimated wire loads, the DAC array extracted) or extracted (the DAC array
 alone, from its layout). Typ is the tt corner (1.8 V, 27 C), and min and max are taken over
@@ -255,22 +257,22 @@ The table below gives the regulated tank amplitude and the loop's figures.
    * - amplitude error after trim, worst
      - Q 5 to 100, from code 127 and from 16, -40 to 125 C
      -
-     - 4.58 %
-     - 4.88 %
+     - 4.86 %
+     - 4.86 %
      - 8 %
      - model
    * - amplitude error before trim (TRIM 16), worst
      - as above
      -
-     - 4.58 %
-     - 4.88 %
+     - 4.86 %
+     - 4.86 %
      - reported
      - model
    * - model against transistors, code near 1.2 Vpp
      - Q 20, 5 us from the same start
-     - 0.60 %
-     - 1.34 %
-     - 1.34 %
+     - 0.76 %
+     - 1.05 %
+     - 1.90 %
      - 5 %
      - model, schematic
    * - code changes per 100 updates, steady state
@@ -281,24 +283,24 @@ The table below gives the regulated tank amplitude and the loop's figures.
      - 1
      - model
    * - held amplitude error, whole circuit, Q 5
-     - falling from the first code above the window, up to three updates
-     - 0.36 %
-     - 2.12 %
-     - 4.89 %
+     - falling from one code above the first code above the window, up to four updates
+     - 2.66 %
+     - 3.21 %
+     - 3.97 %
      - 8 %
      - schematic
    * - held amplitude error, whole circuit, Q 100
-     - climbing from below the window, up to three updates
-     - 0.92 %
-     - 1.03 %
-     - 2.07 %
+     - climbing from below the window, up to four updates
+     - 0.27 %
+     - 1.19 %
+     - 1.93 %
      - 8 %
      - schematic
    * - window width
      - from the 27 C trim, at the corner
-     - 8.99 %
-     - 8.99 %
-     - 9.03 %
+     - 8.97 %
+     - 8.98 %
+     - 9.06 %
      -
      - schematic (model bench)
    * - trim code
@@ -310,37 +312,37 @@ The table below gives the regulated tank amplitude and the loop's figures.
      - schematic
    * - window centre against its trim point
      - -40 and 125 C at each corner
-     - -0.20 %
-     - -0.10, +0.13 %
-     - +0.20 %
+     - -0.33 %
+     - +0.25, +0.10 %
+     - +0.28 %
      - -1.0 to +1.0 % (project)
      - schematic
    * - window less largest amplitude step, whole circuit, Q 100
-     - up to three updates near lock
-     - 2.44 %
-     - 3.06 %
-     - 3.06 %
+     - up to four updates near lock
+     - 1.79 %
+     - 3.04 %
+     - 3.04 %
      - above 0
      - schematic
    * - window less largest amplitude step, whole circuit, Q 5
-     - up to three updates near lock
-     - 5.20 %
-     - 5.71 %
-     - 7.14 %
+     - up to four updates near lock
+     - 4.36 %
+     - 4.91 %
+     - 5.51 %
      - above 0
      - schematic
    * - window less largest amplitude step, model
      - every code that locks at Q 5 to 100
-     - 1.46 %
-     - 2.15 %
-     - 2.50 %
+     - 1.23 %
+     - 1.91 %
+     - 2.21 %
      - above 0
      - model
 
-The model's worst error, -4.88 % at slow and -40 C, is a loop climbing from code 16 that
-stops just inside the window's lower edge. The trim picks TRIM 16 at every corner, so the
+The model's worst error, 4.86 % at tt and 125 C, is a loop that stops just inside an edge of
+the window. The trim picks TRIM 16 at every corner, so the
 errors before and after trim are the same in this run. The window centre stays within
-0.2 % of its trim point over supply and temperature (window_drift bench).
+0.33 % of its trim point over supply and temperature (window_drift bench).
 
 7.2 Start-up and supply
 -----------------------
@@ -360,20 +362,20 @@ The table below gives the start-up time and the supply current.
      - source
    * - EN to 200 mVpp differential, Q 5
      - START 127, tank noise
-     - 2.16 us
-     - 2.29 us
-     - 3.22 us
+     - 0.85 us
+     - 1.01 us
+     - 2.02 us
      - 10 us
      - schematic
    * - EN to 200 mVpp differential, Q 100
      - START 127, tank noise
-     - 1.70 us
-     - 1.93 us
-     - 2.57 us
+     - 0.56 us
+     - 0.80 us
+     - 1.41 us
      - 10 us
      - schematic
    * - EN to 200 mVpp differential, Q 5 and Q 100
-     - crossed corners, ``make crossed``
+     - crossed corners, ``make crossed`` before the new output stage
      - 1.45 us
      -
      - 2.63 us
@@ -381,27 +383,27 @@ The table below gives the start-up time and the supply current.
      - schematic
    * - tail current within 5 % after EN, Q 5 and Q 100
      - START 127
-     - 0.003 us
-     - 0.008 us
-     - 1.08 us
+     - 0.004 us
+     - 0.005 us
+     - 0.36 us
      - 1.5 us (project)
      - schematic
    * - supply current, regulated, Q 100
-     - tt
+     - tt, code 53
      -
-     - 159.2 uA
+     - 163.4 uA
      -
      - 300 uA
      - schematic
    * - supply current, regulated, Q 5 to 100
-     - tt, ``make sweeps`` before the reference amplifier
+     - tt, ``make sweeps`` before the reference amplifier and the new output stage
      - 144.1 uA
      -
      - 1551 uA
      -
      - schematic
    * - lock time from code 127, Q 5 / 20 / 100
-     - tt, ``make model-lock``
+     - tt, ``make model-lock`` before the new output stage
      -
      - 0.35 / 1.95 / 3.80 ms
      -
@@ -445,14 +447,14 @@ The table below gives the DAC's adjacent-code steps from code 16 to 127 and its 
    * - largest step, 30 samples
      - codes 17 to 127
      -
-     - 6.42 %
+     - 6.43 %
      - 6.47 %
      - 8 % max
      - schematic
    * - smallest step, nominal
      - codes 17 to 127
      - 3.19 %
-     - 3.22 %
+     - 3.21 %
      - 3.22 %
      - 3.0 % min (project)
      - schematic
@@ -466,8 +468,8 @@ The table below gives the DAC's adjacent-code steps from code 16 to 127 and its 
    * - leakage of an off unit
      - every group off, % of a unit
      -
-     - 0.0002 %
-     - 0.112 %
+     - 0.0004 %
+     - 0.192 %
      - 1 %
      - schematic
    * - prescaler x2 ratio, sigma of 30 samples
@@ -506,30 +508,30 @@ The table below gives the phase margin of each feedback loop with its real load.
      - source
    * - reference buffer, tank and detector load
      -
-     - 54.1 deg
-     - 58.2 deg
-     - 63.4 deg
+     - 55.9 deg
+     - 59.8 deg
+     - 64.6 deg
      - 50 deg
      - schematic
    * - DAC reference amplifier, VGP and its array
      - EN high and low, codes 16 and 127
      - 57.1 deg
-     - 62.3 deg
-     - 63.8 deg
+     - 62.1 deg
+     - 63.6 deg
      - 50 deg (project)
      - schematic
    * - tank common mode through both drivers
      - capacitors to VSS
-     - 82.1 deg
-     - 84.5 deg
-     - 84.8 deg
+     - 87.6 deg
+     - 87.7 deg
+     - 88.0 deg
      - 50 deg
      - schematic
    * - tank common mode, 158 pF across the coil
      - not supported
-     - -5.1 deg
-     - 10.4 deg
-     - 16.4 deg
+     - 45.4 deg
+     - 48.1 deg
+     - 53.9 deg
      - reported
      - schematic
    * - window comparator ladder servo
@@ -572,14 +574,14 @@ simulations at each corner and temperature, and the window's width error from mi
      - source
    * - VDET - VREF gain
      - 1.0 to 1.4 Vpp
-     - 0.1532 V/Vpp
+     - 0.1534 V/Vpp
      - 0.1576 V/Vpp
-     - 0.1588 V/Vpp
+     - 0.1617 V/Vpp
      - schematic
    * - filter time constants
      - two RC sections
      - 1.09 us
-     - 1.90, 1.41 us
+     - 1.89, 1.41 us
      - 2.53 us
      - schematic
    * - output noise, 1 Hz to 100 MHz, estimate from .noise
@@ -590,7 +592,7 @@ simulations at each corner and temperature, and the window's width error from mi
      - schematic
    * - rectifier load across the tank
      - 1.2 Vpp
-     - 0.51 uS
+     - 0.54 uS
      - 0.60 uS
      - 0.70 uS
      - schematic
@@ -601,7 +603,112 @@ simulations at each corner and temperature, and the window's width error from mi
      - 0.75 %
      - schematic
 
-7.6 Logic
+7.6 Tank pins and output stage
+------------------------------
+
+The table below gives the drivers' output stage and the tank pins with EN low and without
+supply. "Unsupplied" is the core with VDD open (10 Mohm and 1 nF to VSS) or held at 0 V
+through 1 kohm, with LC1 and LC2 swept at dc from -1.0 to +1.0 V, opposite and at the same
+voltage (unsupplied bench). The dual bench couples a Q 20 tank on an unsupplied core with
+k = 0.5 to a coil driven from the bench, and reads the dead pins' power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 8 8 8 8 12
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - limit
+     - source
+   * - code held at Q 5
+     - whole circuit, falling start
+     - 120
+     - 121
+     - 123
+     - 122 (project, pending at hot)
+     - schematic
+   * - limit at code 127, change with the pins at VMID +- 0.33 V
+     - one driver
+     - 1.77 %
+     - 2.02 %
+     - 4.49 %
+     - 3 % (project, pending at hot)
+     - schematic
+   * - phase lag of the output current at 4 MHz
+     - ITAIL 10 uA, near the Q 100 lock code
+     - 10.06 deg
+     - 12.6 deg
+     - 16.2 deg
+     - 10 deg (project, pending)
+     - schematic
+   * - limit over 2 ITAIL, change at a slice switch, 30 samples
+     - codes 47-48, 79-80, 111-112
+     -
+     - 0.24 %
+     - 0.39 %
+     - 0.5 % (project)
+     - schematic
+   * - limit over B ITAIL
+     - ITAIL 10 uA / 250 uA
+     - 1.02 / 1.00
+     - 1.08 / 1.03
+     - 1.31 / 1.07
+     -
+     - schematic (gmdrv_char)
+   * - pin current, unsupplied, pins within +-0.3 V
+     - VDD open or at 0 V
+     - 0.26 uA
+     - 0.30 uA
+     - 0.36 uA
+     - 0.6 uA (project)
+     - schematic
+   * - pin current, unsupplied, pins within +-1.0 V
+     - VDD open or at 0 V
+     - 0.87 uA
+     - 1.00 uA
+     - 1.21 uA
+     - 2 uA (project)
+     - schematic
+   * - resistance across the pins, EN low
+     - powered, 4 MHz, pins at VDD / 2
+     - 1.45 Mohm
+     - 1.45 Mohm
+     - 8.46 Mohm
+     - 1 Mohm (project)
+     - schematic
+   * - load of an unsupplied core on a coupled tank, 1.2 Vpp
+     - Q 20, k = 0.5, VDD open or at 0 V
+     - 1.29 Mohm
+     - 1.89 Mohm
+     - 2.12 Mohm
+     - 1 Mohm (project)
+     - schematic
+   * - load of an unsupplied core on a coupled tank, 4 Vpp
+     - as above, 1 Gohm board leakage a pin
+     - 1.04 Mohm
+     - 1.65 Mohm
+     - 1.91 Mohm
+     - reported
+     - schematic
+   * - pin capacitance, EN low / EN high
+     - tt, code 51, 4 MHz, a hand run of the unsupplied bench's powered core
+     -
+     - 0.66 / 3.48 pF
+     -
+     -
+     - schematic
+
+The pin capacitance with EN high includes the drivers' phase lag, read as capacitance. The
+4 Vpp load depends on where the dead tank's common mode sits (failure note 71); with no dc
+path for it, the run at fast read 0.65 Mohm. The limit over B ITAIL near lock is outside the
+driver's 2 % budget (failure note 72); the loop model takes the driver's measured curve, so
+no row sees it. A lost ground (VSS open, VDD supplied) was run once at tt: the core floats up
+to 0.1 V below VDD and the pins draw 1.0 uA at +-1 V (doc/lost_ground.rst).
+
+7.7 Logic
 ---------
 
 The table below gives the figures of ``escdrv_ctrl``.
@@ -698,7 +805,7 @@ beside every prescaler column. Every group's centroid lies on the array centre e
 AF0 and BF0 (2.85 um off) and PFIX and P0 (2.70 um off). The other blocks are simulated from
 their schematics with estimated wire loads.
 
-The table below gives the layout figures of the CI run at commit 235039b.
+The table below gives the layout figures of the CI run at commit 6b8d583.
 
 .. list-table::
    :header-rows: 1
@@ -721,14 +828,15 @@ The table below gives the layout figures of the CI run at commit 235039b.
 10 Open items
 =============
 
-Every row of sections 7.1 to 7.6 is met at the four corners. The regulated supply current at
-Q 5 to 100 (the plot of section 7.2) predates the DAC's reference amplifier, which adds about
-15 uA at Q 100, and the longer sweeps of ``make sweeps`` were not rerun.
+Three project rows of the output stage are not met and stand in ``signoff/pending``: the code
+held at Q 5 at hot (123 against 122), the limit's change with the pin swing at hot (4.49 %
+against 3 %) and the output current's lag near lock (10.06 to 16.2 deg against 10 deg).
+Every other row of sections 7.1 to 7.7 is met at the four corners. The regulated supply
+current at Q 5 to 100 (the plot of section 7.2), the lock times of section 8, the crossed
+corners and the longer sweeps of ``make sweeps`` predate the new output stage and were not
+run again.
 
-At slow and hot the Q 5 loop locks at codes 125 and 126, because the drivers' output mirrors
-leave saturation near full current at 1.62 V. The negative-overdrive-tolerant output stage for
-dual-coil systems, which also gives the drivers their range at 1.62 V, is not built yet.
-
-The following is not covered here: a tank with its 158 pF across the coil (its common-mode
-loop is unstable at slow), a negative overdrive on the tank pins or an unsupplied escdrv on a
-coupled tank, and drawn layout of any block but the DAC unit array.
+The following is not covered here: a tank with its 158 pF across the coil (only its
+common-mode loop was run), the live escdrv's loop with an unsupplied partner on a coupled
+coil (the model's coupled tank is not built yet), and drawn layout of any block but the DAC
+unit array.

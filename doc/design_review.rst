@@ -326,14 +326,16 @@ another run.
      - unsupplied (dc sweeps, VDD open and at 0 V): unsupplied_pin_low_ua and
        unsupplied_pin_ua, off_load_mohm with EN low; dual (Q 20 tank coupled with
        k = 0.5 to a driven coil): unsupplied_load_mohm at 1.2 Vpp, and 4 Vpp printed;
-       the isolated bulk tied to VSS is a planted fault that fails unsupplied_pin_ua. All
-       four corners, figures in the README (section 3).
+       the isolated bulk tied to VSS is a planted fault that fails unsupplied_pin_ua. At
+       tt, slow, hot and fast: 0.30, 0.28, 0.26 and 0.36 uA within +-0.3 V; 1.00, 0.94,
+       0.87 and 1.21 uA within +-1.0 V; 1.45, 8.46, 1.75 and 1.66 Mohm with EN low; 1.89,
+       2.12, 1.89 and 1.29 Mohm on the coupled tank at 1.2 Vpp.
    * - R24
      - serious
      - A fourth corner brings one whole signoff run to about 160 CPU minutes.
      - The top bench's calibration and regulation stop as soon as they have what they
        measure (failure note 47).
-     - README run-time table at four corners: 131 CPU minutes of bench runs at four corners, faults included, and 162.9 minutes by the count of the CI run at commit 235039b.
+     - README run-time table at four corners (section 7), faults included.
    * - R25
      - fatal
      - Ties closed only for a pin below -Vt leave the regulated swing on dead pins
@@ -344,7 +346,7 @@ another run.
        devices gated from the pin itself, and within a threshold of the rails the wells
        follow the pin through its own junctions.
      - unsupplied_pin_low_ua, pins opposite and at the same voltage, VDD open and at
-       0 V: at most 0.30 uA at tt and 0.36 uA at fast.
+       0 V: at most 0.36 uA (fast).
    * - R26
      - serious
      - Tying the output cascodes' shared gate to a pin pulls the bias diode's drain
@@ -367,9 +369,9 @@ another run.
        sigma.
      - One output mirror for each polarity, fed by all nine slices, with each slice
        switched in its common source (failure note 60).
-     - slice_step, 30 samples at four corners: see the README (section 3); the lag near
-       the Q 100 lock code (driver_lag) is 12.6 to 16.2 deg and stands in
-       ``signoff/pending`` (failure note 60).
+     - slice_step, 30 samples at four corners: at most 0.24, 0.35, 0.39 and 0.35 % at tt,
+       slow, hot and fast. The lag near the Q 100 lock code (driver_lag) is 10.06 to
+       16.2 deg and stands in ``signoff/pending`` (failure note 60).
    * - R29
      - serious
      - With a dead partner on a coupled coil the live driver also supplies the dead tank's

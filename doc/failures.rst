@@ -769,7 +769,7 @@ microseconds of a run do not settle. The 1.2 Vpp figure moved by at most 0.02 Mo
 72 Output mirror ratio near lock
 ================================
 
-The limit near the Q 100 lock code is above B ITAIL: 1.08, 1.02, 1.11 and 1.32 times at
+The limit near the Q 100 lock code is above B ITAIL: 1.08, 1.02, 1.11 and 1.31 times at
 10 uA at tt, slow, hot and fast (gmdrv_char, limit_ratio_10u), against 1.008 with the
 mirror of each slice before. At 10 uA and fast, the diode-side mirror device runs at a
 source-drain voltage equal to its gate voltage, 0.18 V, because its narrow cascode and the

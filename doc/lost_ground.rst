@@ -18,19 +18,20 @@ This bench is not part of the sign-off and has no limit. It was not run at the o
 Results
 -------
 
-From the run of the current design (``signoff sim lost_ground/escdrv_lost_ground.toml
-lost_ground --corner tt``, schematic):
+From one run on 20 December 2026 with the circuits and bench of commit 6b8d583
+(``signoff sim lost_ground/escdrv_lost_ground.toml lost_ground --corner tt``, which
+``make lost-ground`` calls), on the schematic:
 
-=============================  ==========
-figure                         value
-=============================  ==========
-pin current, pins within 0.3 V 0.302 uA
-pin current, pins within 1.0 V 1.008 uA
-pins at the same voltage       0.004 uA
-current out of EN              0
-VSS floats to                  1.699 V
-VDD current                    1.17 uA
-=============================  ==========
+==============================  ==========
+figure                          value
+==============================  ==========
+pin current, pins within 0.3 V  0.302 uA
+pin current, pins within 1.0 V  1.008 uA
+pins at the same voltage        0.004 uA
+current out of EN               0
+VSS floats to                   1.699 V
+VDD current                     1.17 uA
+==============================  ==========
 
 The pin current with the pins opposite is linear in the pin voltage, 1 uA at +-1 V: it is
 the rectifier's midpoint pair, 1 Mohm a side, which stays across the pins. With the pins at
