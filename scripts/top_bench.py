@@ -619,7 +619,8 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
 
     The transient pauses just after each update and ends at the first one
     after which the record holds a held code and a step between adjacent
-    codes, or after UPDATES updates.
+    codes, or after UPDATES updates. Returns the record, its codes, the update
+    period and the settle time and first update of the grid it ran on.
     """
     period = update_period(q)
     release, settle, first = update_grid(period, falling=q < HIGH_Q)
@@ -684,7 +685,7 @@ def regulation(workdir, vdd, q, trim, start, start_vpp, detector):
             entries = measure.update_amplitudes(table["time"], table["vd"], code, period, settle=settle, first=first)
             if record_complete(entries):
                 break
-    return table, code, period, release
+    return table, code, period, settle, first
 
 
 # ---------------------------------------------------------------------------
@@ -727,9 +728,8 @@ def main():
     detector = {"f1": level, "vdet": level, "f2": reference, "vref": reference}
 
     progress(f"regulation from code {start}")
-    table, code, period, release = regulation(workdir, vdd, q, trim, start, start_vpp, detector)
+    table, code, period, settle, first = regulation(workdir, vdd, q, trim, start, start_vpp, detector)
     time = table["time"]
-    _, settle, first = update_grid(period, falling=q < HIGH_Q)
     running = time >= settle
     changes = measure.code_changes(time[running], code[running])
     sequence = " ".join([str(start)] + [str(value) for _, value in changes])
