@@ -781,3 +781,12 @@ steps at the slice switches hold (slice_step), and the loop model takes the driv
 measured curve at each corner, so no row sees it; it stays outside the driver's 2 % budget
 of the limit. A cascode bias three times wider lowers it to 1.22 at fast and raises the range
 at hot to 5.8 % (note 70); it was not kept.
+
+73 Ideal IREF with the ground open
+==================================
+
+The first lost-ground bench fed IREF from an ideal 1 uA source on VDD. With VSS open, that
+source pushed the reference pin, and with it the core's VSS, to 2.19 V, above VDD, and the
+record looked like a fault of the core. The bench now feeds IREF from a PMOS mirror on VDD,
+which cannot rise above VDD; VSS floats to 1.70 V and the pin currents did not change
+(doc/lost_ground.rst).
