@@ -69,7 +69,9 @@ CMP_LO, D, E and F connect the core to the logic inside the IP.
      - 1 uA bias current into the IP, kept on while EN is low
    * - EN
      - digital in
-     - enables the drivers and the loop; the bias, DAC gate lines and detector stay on
+     - enables the drivers, the rectifier's switches and the loop. With EN low the bias
+       and DAC gate lines stay on, and the rectifier's switches open, so the detector
+       reads no amplitude
    * - CLK
      - digital in
      - 1 MHz loop clock; one update every 50 cycles
@@ -78,7 +80,8 @@ CMP_LO, D, E and F connect the core to the logic inside the IP.
      - asynchronous reset of the logic, active low
    * - START<6:0>
      - digital in
-     - start code, loaded when the synchronised EN rises; 127 for the fastest start
+     - start code, followed while EN or RST_N is low and loaded when the synchronised EN
+       rises; 127 for the fastest start
    * - TRIM<4:0>
      - digital in
      - window centre trim, about 1 % of the target a step; set once at 27 C and 1.8 V
@@ -361,14 +364,14 @@ The table below gives the start-up time and the supply current.
      - limit
      - source
    * - EN to 200 mVpp differential, Q 5
-     - START 127, tank noise
+     - START 127 driven 1 us before EN, tank noise
      - 0.85 us
      - 1.01 us
      - 2.02 us
      - 10 us
      - schematic
    * - EN to 200 mVpp differential, Q 100
-     - START 127, tank noise
+     - START 127 driven 1 us before EN, tank noise
      - 0.56 us
      - 0.80 us
      - 1.41 us
@@ -382,7 +385,7 @@ The table below gives the start-up time and the supply current.
      -
      - schematic
    * - tail current within 5 % after EN, Q 5 and Q 100
-     - START 127
+     - START 127 driven 1 us before EN
      - 0.004 us
      - 0.005 us
      - 0.36 us
@@ -409,6 +412,10 @@ The table below gives the start-up time and the supply current.
      -
      -
      - model
+
+The startup bench drives START 127 through the logic from the start of its run and raises EN
+1 us later, while the DAC's gate line may still be settling. The start-up rows hold for that
+timing. A code loaded longer before EN was not run as a row.
 
 .. figure:: startup_tt.png
 
@@ -754,7 +761,8 @@ comparators. At every update, 50 CLK cycles apart, the code moves up by one belo
 down by one above it, and holds inside it. CMP_HI, CMP_LO and EN pass two-flop synchronisers,
 so each decision uses a sample two CLK cycles old, taken more than 45 us after the last code
 change, when the tank and both filter sections have settled. The code saturates at 0 and 127.
-With EN low the code follows START; the first update comes 53 CLK edges after EN rises.
+With EN low or RST_N low the code follows START. The first update comes 53 CLK edges after
+EN rises.
 
 The loop can hold any code whose amplitude lies in the window. Coming down from code 127 it
 stops near the upper edge, and climbing from below near the lower edge, so the regulated
@@ -762,13 +770,16 @@ amplitude spreads over the window's width, about 9 % of the target. The window m
 than the largest amplitude step between adjacent codes, which is the DAC step enlarged by the
 drivers' soft limit, or the loop alternates between two codes.
 
-The window is trimmed once, at 27 C and 1.8 V: a 1.2 Vpp, 4 MHz differential sine is applied
-to LC1 and LC2 through 50 ohm, and TRIM is set to the code whose window centre lies nearest
-the detector level. The detector must have settled when it is read (both filter sections
-within 0.2 % over 8 us), because a reading taken 20 us after the filters start from zero lies
-up to 2.1 % low and shifts the whole window by a TRIM code or two. That code is kept at every
-temperature, supply and Q. The trim centres the
-window, not the regulated amplitude, because the loop may rest anywhere inside it.
+The window is trimmed once, at 27 C and 1.8 V, with EN high and the code held at 0 (START 0
+with RST_N low), so that the drivers carry no current. A 1.2 Vpp, 4 MHz differential sine is
+applied to LC1 and LC2 through 50 ohm, and TRIM is set to the code whose window centre lies
+nearest the detector level. Both conditions matter. With EN low the rectifier's switches are
+open and the detector reads no amplitude. At a high code the drivers add their current to the
+source, the pins swing above 1.2 Vpp, and the trim sets the window high. The detector must
+have settled when it is read (both filter sections within 0.2 % over 8 us), because a reading
+taken 20 us after the filters start from zero lies up to 2.1 % low and shifts the whole window
+by a TRIM code or two. That code is kept at every temperature, supply and Q. The trim centres
+the window, not the regulated amplitude, because the loop may rest anywhere inside it.
 
 The model locks from code 127 within 6 updates at Q 5, 38 at Q 20 and 75 at Q 100 at tt, as
 the table below gives (``make model-lock``, at commit d2759aa, model).

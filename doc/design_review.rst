@@ -381,3 +381,9 @@ another run.
        with a dead partner is not simulated.
      - Not built yet: the model's dual-coil table, which is not a row of the
        specification and has no pending row.
+   * - R30
+     - minor
+     - The trim set-up named no EN state or code. At a high code the drivers add to the
+       source and set the window high.
+     - Datasheet section 8: trim with EN high and the code held at 0.
+     - \-

@@ -102,8 +102,8 @@ but stopped on a configuration error before it ran the dual bench.
 | function, Q 5 (function_tt at tt) | 8 % | 3.21 % (code 121) | 2.90 % (122) | 3.97 % (123) | 2.66 % (120) | met |
 | function, Q 100 (function_tt at tt) | 8 % | 1.19 % (code 53) | 0.27 % (53) | 0.43 % (54) | 1.93 % (49) | met |
 | supply_current, Q 100 | 300 uA | 163.4 uA | | | | met |
-| startup, Q 5 / Q 100 (extracted) | 10 us | 1.01 / 0.80 us | 0.85 / 0.56 us | 2.02 / 1.41 us | 1.50 / 1.06 us | met |
-| tail_settle, Q 5 / Q 100 (extracted, project row) | 1.5 us | 0.005 / 0.005 us | 0.004 / 0.004 us | 0.36 / 0.36 us | 0.007 / 0.007 us | met |
+| startup, Q 5 / Q 100, START 127 driven 1 us before EN (extracted) | 10 us | 1.01 / 0.80 us | 0.85 / 0.56 us | 2.02 / 1.41 us | 1.50 / 1.06 us | met |
+| tail_settle, Q 5 / Q 100, as startup (extracted, project row) | 1.5 us | 0.005 / 0.005 us | 0.004 / 0.004 us | 0.36 / 0.36 us | 0.007 / 0.007 us | met |
 | refbuf_pm | 50 deg | 59.8 deg | 64.6 deg | 60.1 deg | 55.9 deg | met |
 | dac_step_min, 30 samples (extracted) | 1.5 % | 2.41 % | 2.21 % | 2.54 % | 2.56 % | met |
 | dac_step_max, 30 samples (extracted) | 8 % | 6.43 % | 6.47 % | 6.41 % | 6.39 % | met |
@@ -208,7 +208,12 @@ against Q (doc/model_lock.png, doc/model_amplitude_tt.png), and the longer trans
 (`make sweeps`, doc/transistor_sweeps.rst) sit beside the model's figures at the same points;
 both were last run before the new output stage and were not run again.
 
-The trim reads the detector settled, with both filter sections started near their level and
+The window is trimmed at 27 C and 1.8 V with EN high and the code held at 0 (START 0 with
+RST_N low), so that the drivers carry no current, and a 1.2 Vpp, 4 MHz sine fed to the pins
+through 50 ohm. With EN low the rectifier's switches are open and the detector reads no
+amplitude. At a high code the drivers add their current to the source and the trim sets the
+window high. The trim bench places the detector alone, without drivers, which stands for the
+chip at code 0. It reads the detector settled, with both filter sections started near their level and
 read 32 to 40 us later (failure note 44). TRIM is 16 at every corner, and the window centre
 stays within 0.33 % of its trim point at every corner and at -40 and 125 C (window_drift).
 
@@ -223,7 +228,9 @@ at fast, at Q 5 and Q 100.
 
 The array's gate line VGP is held by the reference amplifier (section 1), so the EN edge no
 longer delays the tail: it settles within 0.36 us, and start-up takes at most 2.02 us at the
-four corners.
+four corners. The startup bench drives START 127 through the logic from the start of its run
+and raises EN 1 us later, while the DAC's gate line may still be settling, so both rows hold
+for that timing. A code loaded longer before EN was not run as a row.
 
 The crossed corners (ff at 1.62 V and 125 C, ff at 1.98 V and -40 C, and ss and ff with their
 passives at the opposite extreme) are run by `make crossed`, which includes the startup and
