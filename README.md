@@ -208,14 +208,14 @@ against Q (doc/model_lock.png, doc/model_amplitude_tt.png), and the longer trans
 (`make sweeps`, doc/transistor_sweeps.rst) sit beside the model's figures at the same points;
 both were last run before the new output stage and were not run again.
 
-The window is trimmed at 27 C and 1.8 V with EN high and the code held at 0 (START 0 with
-RST_N low), so that the drivers carry no current, and a 1.2 Vpp, 4 MHz sine fed to the pins
-through 50 ohm. With EN low the rectifier's switches are open and the detector reads no
-amplitude. At a high code the drivers add their current to the source and the trim sets the
-window high. The trim bench places the detector alone, without drivers, which stands for the
-chip at code 0. It reads the detector settled, with both filter sections started near their level and
-read 32 to 40 us later (failure note 44). TRIM is 16 at every corner, and the window centre
-stays within 0.33 % of its trim point at every corner and at -40 and 125 C (window_drift).
+The window is trimmed at 27 C and 1.8 V with EN high and the code held at 0 (START 0 with RST_N
+low), so that the drivers carry no current, and a 1.2 Vpp, 4 MHz sine fed to the pins through
+50 ohm. With EN low the rectifier's switches are open and the detector reads no amplitude. At a
+high code the drivers add their current to the source and the trim sets the window high. The
+trim bench places the detector alone, without drivers, which stands for the chip at code 0. It
+reads the detector settled, with both filter sections started near their level and read 32 to
+40 us later (failure note 44). TRIM is 16 at every corner, and the window centre stays within
+0.33 % of its trim point at every corner and at -40 and 125 C (window_drift).
 
 The top bench's start search brackets the window's edge with two adjacent measured codes and
 fails after eight calibration phases (failure note 46). At Q 100 it climbs from one code
